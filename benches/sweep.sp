@@ -1,0 +1,87 @@
+jerstat code sweep, 5 Mohm cell
+
+.include spice/jerstat.spice
+
+xdut vdd vss code0 code1 code2 code3 code4 code5 code6 code7 test_en ibias ce re tp jerstat
+
+* supply and bias
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+ibias vdd ibias 1u
+rbias vdd ibias 1g
+
+* cell
+rsolution ce re 54
+cline re vss 85f
+cdouble re we 432p
+rcharge re we 5meg
+vwe we 0 {vdd/2}
+
+* tester on tp
+rtester tp vss 100meg
+ctester tp vss 30p
+
+* code pins through 1 kohm, 2 ns edges: code k from k T to (k + 1) T, T = 6 us
+vbit0 drive0 0 pulse(0 {vdd} 6u 2n 2n 5.998u 12u)
+vbit1 drive1 0 pulse(0 {vdd} 12u 2n 2n 11.998u 24u)
+vbit2 drive2 0 pulse(0 {vdd} 24u 2n 2n 23.998u 48u)
+vbit3 drive3 0 pulse(0 {vdd} 48u 2n 2n 47.998u 96u)
+vbit4 drive4 0 pulse(0 {vdd} 96u 2n 2n 95.998u 192u)
+vbit5 drive5 0 pulse(0 {vdd} 192u 2n 2n 191.998u 384u)
+vbit6 drive6 0 pulse(0 {vdd} 384u 2n 2n 383.998u 768u)
+vbit7 drive7 0 pulse(0 {vdd} 768u 2n 2n 767.998u 1536u)
+rpin0 drive0 code0 1k
+rpin1 drive1 code1 1k
+rpin2 drive2 code2 1k
+rpin3 drive3 code3 1k
+rpin4 drive4 code4 1k
+rpin5 drive5 code5 1k
+rpin6 drive6 code6 1k
+rpin7 drive7 code7 1k
+rtest test_en vss 1k
+
+* A DC sweep of this netlist falls back to gmin stepping at every code, about
+* 10 s a point, so the codes are stepped in a transient instead. Each code is
+* sampled just before the next edge, when the loop has settled.
+.option klu
+
+.control
+set num_threads=1
+* The operating point comes from a 100 us transient at full supply. The DC
+* solver can settle on an unstable state of the class-AB loop (both output
+* devices on) that no start-up reaches.
+optran 0 0 0 0.2u 100u 0
+save v(re) v(vdd) @r.xdut.xstring.xu312.xr.rbody[i]
+tran 0.1u 1536u 0 0.5u
+
+let codes = vector(256)
+let levels = vector(256)
+let supplies = vector(256)
+let k = 0
+while k < 256
+  let when = (k + 1) * 6e-6 - 50e-9
+  meas tran level find v(re) at=when
+  meas tran supply find v(vdd) at=when
+  let codes[k] = k
+  let levels[k] = level
+  let supplies[k] = supply
+  let k = k + 1
+end
+
+meas tran string find @r.xdut.xstring.xu312.xr.rbody[i] at=5.95e-6
+let string_ua = abs(string) * 1e6
+echo "string_current_ua = $&string_ua"
+
+* one row a code, for the extractor
+set sweep_plot = $curplot
+setplot new
+let code = {$sweep_plot}.codes
+let re = {$sweep_plot}.levels
+let vdd = {$sweep_plot}.supplies
+setscale code
+set wr_vecnames
+set wr_singlescale
+wrdata sweep.txt code re vdd
+.endc
+
+.end

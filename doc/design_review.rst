@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported faults they could show. A second review of the plan added case 13. Each case below is kept with the fix taken into the design and the bench that covers it. Benches run at the CI corners tt, ss_cold, ss_hot and ff_hot unless a corner is named. A run marked *later* belongs to a part that is not built yet, and its row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_cold (1.62 V, -40 C), codes 37 to 98, a standard-Vt p-pair turns off near 0.34 to 0.56 V of common mode while the low-Vt n-pair starts near 0.6 V, so a dead band opens.
+     - serious
+     - Low-Vt p-pair with its n-well on its sources, simple tails with at most 70 mV across them, at least 100 mV where both pairs conduct.
+     - ``cmsweep`` (row ``overlap``, every corner); ``settle`` edge 64-80-64
+   * - 2
+     - At ss_cold a floating class-AB control of standard-Vt devices stacks two gate drives of about 0.95 V and its bias would sit below vss, leaving the output quiescent current undefined.
+     - serious
+     - Control and output devices are low-Vt, and the control's gate bias stays at least 0.1 V above vss.
+     - ``stability`` and ``power`` at ss_cold; the OTA operating point at codes 0, 128, 255 from the design runs
+   * - 3
+     - At 1.62 V and 125 C, code 0 into the 6 kohm cell, an nfet sized to sink 150 uA at -40 C gives about 94 uA. RE rises 20 to 35 mV.
+     - serious
+     - Both output devices sized at the hot, low-supply corner as well as cold; ss_hot is a CI corner.
+     - ``load`` at ss_hot; ``load`` at ff, 1.62 V, 125 C outside CI (*later*, with the corner crossings)
+   * - 4
+     - At ff_hot, code 0 into 6 kohm, the sinking device sits in triode, the output stage's gain falls to about 0.3 and a 0-16-0 step takes 17 to 26 us.
+     - serious
+     - Output devices stay saturated at 150 uA with 0.14 V across them.
+     - ``settle`` edges 0-16-0 and 239-255-239 into 6 kohm; ``stability`` prints each case's unity-gain frequency
+   * - 5
+     - The test-mode match alone cannot see an error shared by tp and RE. A string end resistor two units short moves code 0 by 1.8 LSB while the match stays near 0.1 LSB.
+     - serious
+     - The transfer row runs at every corner as well as at tt alone, and the test-mode bench also prints tp against VDD (29 + k)/313.
+     - ``sweep`` (rows ``transfer`` and ``transfer_tt``); ``testmode`` (*later*)
+   * - 6
+     - In test mode the tester's 100 Mohm and 30 pF on tp sit inside the loop and cost 7 to 10 degrees, which a bench with tp open never sees.
+     - serious
+     - The dummy-electrode case runs with the pads open and the tester load on tp, and the OTA-to-dummy switch is at most 10 kohm.
+     - ``stability``, dummy cases at codes 0, 128, 255
+   * - 7
+     - At ff_hot with low R the string falls to about 230 kohm and draws 8.6 uA, and a 0.69 um unit has 4 % mismatch.
+     - moderate
+     - About 290 kohm at tt, units at least 1.4 um wide.
+     - ``sweep`` prints ``string_current_ua``
+   * - 8
+     - Pairs in weak inversion give a slew rate of 2 n U_T 2 pi f_u, about 50 mV/us at 90 kHz, not the 60 mV/us assumed.
+     - moderate
+     - Pairs in moderate inversion (gm/ID at most 18 /V), at least 2 uA in each tail.
+     - ``settle`` prints ``slew_max_v_per_us``
+   * - 9
+     - At ff_hot, code 128, 0.8 mS of output gm into 432 pF puts the output pole at 2.1 times the unity-gain frequency, leaving 3 to 7 degrees of margin.
+     - moderate
+     - At least 0.9 mS of output gm at 125 C, and the output pole taken by the Miller expression with the output gates' capacitance.
+     - ``stability`` at ff_hot
+   * - 10
+     - Thermal noise grows with temperature and the pairs' flicker noise at 1 kHz is 50 to 130 nV/rtHz, so the 60 nV/rtHz stretch row is missed.
+     - moderate (stretch)
+     - Budget restated with flicker noise and temperature. The row is expected to be printed as unmet unless the input devices grow several times.
+     - ``noise`` prints each block's share
+   * - 11
+     - Sixteen strobes of +17 wrap 255 to 16, a 239 LSB step in a 20 us slot, and multiples of 17 have equal nibbles, so a swap of select bits i and i+4 passes.
+     - moderate
+     - A 4-bit count that stops at 15 and codes that differ in every pair of bits (see case 13), tp sampled before each strobe, 50 us after entering test mode.
+     - ``seq`` and ``testmode`` with a planted nibble swap (*later*)
+   * - 12
+     - On two cores, 70 CPU minutes of CI is 35 minutes, over the 30-minute aim.
+     - moderate
+     - 60 CPU minutes as the budget, faults only on short benches, sweeps warm-started.
+     - The first full CI run's times, recorded in the README
+   * - 13
+     - The codes 16 k + bitrev(k) are bit palindromes (b7 = b0, b6 = b1, b5 = b2, b4 = b3). A code bus wired in reverse, or a bridge between code3 and code4, passes every test-mode reading, while in normal use code 1 would select tap 128.
+     - serious
+     - The low nibble is k where k has even parity and the complement of k where it has odd parity: 0, 30, 45, 51, 75, 85, 102, 120, 135, 153, 170, 180, 204, 210, 225, 255. Every pair of select bits then differs in both directions, and no step exceeds 30 LSB.
+     - ``seq`` checks the 16 codes, and a planted reversed bus must fail ``seq`` and ``testmode`` (*later*)

@@ -1,0 +1,121 @@
+"""Endpoint-fit DNL and INL, and transfer error, of the 256-code sweep."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+CODES = 256
+UNITS_BELOW = 29
+UNITS_TOTAL = 313
+
+
+class SweepError(Exception):
+    pass
+
+
+@dataclass
+class Linearity:
+    dnl: list
+    inl: list
+    transfer: list
+
+    @staticmethod
+    def worst(values):
+        index = max(range(len(values)), key=lambda k: abs(values[k]))
+        return index, values[index]
+
+
+def read_sweep(path):
+    """Return (re, vdd) per code from a file with named columns code, re and vdd."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: no sweep file")
+    lines = [line.split() for line in path.read_text().splitlines()
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise SweepError(f"{path}: empty")
+    names = lines[0]
+    missing = [name for name in ("code", "re", "vdd") if name not in names]
+    if missing:
+        raise SweepError(f"{path}: no column {', '.join(missing)} in header {' '.join(names)}")
+    column = {name: names.index(name) for name in ("code", "re", "vdd")}
+
+    re_of_code = {}
+    vdd_of_code = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise SweepError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SweepError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SweepError(f"{path}:{number}: not finite: {' '.join(fields)}")
+        code_value = values[column["code"]]
+        code = round(code_value)
+        if abs(code_value - code) > 1e-3 or not 0 <= code < CODES:
+            raise SweepError(f"{path}:{number}: code {code_value} is not one of 0..{CODES - 1}")
+        if code in re_of_code:
+            raise SweepError(f"{path}:{number}: code {code} repeated")
+        re_of_code[code] = values[column["re"]]
+        vdd_of_code[code] = values[column["vdd"]]
+
+    absent = [code for code in range(CODES) if code not in re_of_code]
+    if absent:
+        raise SweepError(f"{path}: {len(absent)} codes missing, first {absent[0]}")
+    re = [re_of_code[code] for code in range(CODES)]
+    vdd = [vdd_of_code[code] for code in range(CODES)]
+    if min(vdd) <= 0:
+        raise SweepError(f"{path}: supply not positive")
+    return re, vdd
+
+
+def analyse(re, vdd):
+    if len(re) != CODES or len(vdd) != CODES:
+        raise SweepError(f"need {CODES} codes, got {len(re)}")
+
+    # Endpoint fit. A falling transfer keeps its sign here, so every step reads as DNL -2.
+    fit_lsb = (re[-1] - re[0]) / (CODES - 1)
+    if fit_lsb == 0:
+        raise SweepError("full scale is zero")
+    step = abs(fit_lsb)
+    dnl = [0.0] + [(re[k] - re[k - 1]) / step - 1 for k in range(1, CODES)]
+    inl = [(re[k] - re[0] - k * fit_lsb) / step for k in range(CODES)]
+
+    # Against the ideal string, VDD (29 + k)/313
+    transfer = [(re[k] - vdd[k] * (UNITS_BELOW + k) / UNITS_TOTAL) / (vdd[k] / UNITS_TOTAL)
+                for k in range(CODES)]
+    return Linearity(dnl=dnl, inl=inl, transfer=transfer)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sweep", help="sweep file with columns code, re, vdd")
+    parser.add_argument("--table", help="also write code, re, dnl, inl, transfer error here")
+    args = parser.parse_args(argv)
+    try:
+        re, vdd = read_sweep(args.sweep)
+        result = analyse(re, vdd)
+    except SweepError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+
+    for name, values in (("dnl", result.dnl), ("inl", result.inl), ("transfer_error", result.transfer)):
+        code, value = Linearity.worst(values)
+        print(f"{name}_max_lsb = {abs(value):.4f}")
+        print(f"{name}_worst_code = {code}")
+        print(f"{name}_worst_signed_lsb = {value:.4f}")
+
+    if args.table:
+        with open(args.table, "w") as out:
+            out.write("code,re_v,dnl_lsb,inl_lsb,transfer_error_lsb\n")
+            for code in range(CODES):
+                out.write(f"{code},{re[code]:.6f},{result.dnl[code]:.5f},{result.inl[code]:.5f},"
+                          f"{result.transfer[code]:.5f}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -54,7 +54,7 @@ alter vcode dc = 128
 
 noise v(re) vwe lin 1 1k 1k 1
 setplot noise1
-let density = onoise_spectrum[0] * 1e9
+let density = onoise_spectrum * 1e9
 echo "vn_1k_nv = $&density"
 print all > noise_at_1k.txt
 .endc

@@ -53,9 +53,9 @@ let worst = 0
 foreach code 0 128 255
   alter vcode dc = $code
   tran 50n 25u
-  meas tran supply avg i(vvdd) from=20u to=25u
-  meas tran volts avg v(vdd) from=20u to=25u
-  let power = -supply * volts * 1e6
+  meas tran supply_a avg i(vvdd) from=20u to=25u
+  meas tran supply_v avg v(vdd) from=20u to=25u
+  let power = -supply_a * supply_v * 1e6
   echo "p_uw_code$code = $&power"
   if power > worst
     let worst = power

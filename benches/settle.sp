@@ -59,10 +59,11 @@ foreach cell 5000000 6000
   alter rcharge = $cell
   if $cell = 6000
     set edges = ( 10 30 130 150 )
+    tran 10n 170u 0 200n
   else
     set edges = ( 10 30 70 90 130 150 190 210 )
+    tran 10n 230u 0 200n
   end
-  tran 10n 230u 0 50n
 
   let lsb = v(vdd)[0] / 313
   let band = lsb / 2
@@ -80,7 +81,7 @@ foreach cell 5000000 6000
   end
 
   let slope = abs(deriv(v(re))) * 1e-6
-  meas tran slew max slope from=5u to=230u
+  meas tran slew max slope from=5u
   if slew > steepest
     let steepest = slew
   end

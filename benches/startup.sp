@@ -49,11 +49,11 @@ let valid = 1
 
 foreach code 0 255
   alter vcode dc = $code
-  tran 20n 100u uic
+  tran 20n 70u 0 200n uic
 
   * RE must end at its code, or the loop never started and no time is given
-  meas tran final find v(re) at=99.9u
-  meas tran supply find v(vdd) at=99.9u
+  meas tran final find v(re) at=69.9u
+  meas tran supply find v(vdd) at=69.9u
   let lsb = supply / 313
   let ideal = supply * (29 + $code) / 313
   let missed = abs(final - ideal) / lsb
@@ -66,7 +66,7 @@ foreach code 0 255
   meas tran supplied when v(vdd)=level rise=1
   let error = abs(v(re) - final)
   let band = lsb / 2
-  meas tran held when error=band cross=last from=0 to=99.9u
+  meas tran held when error=band cross=last from=0 to=69.9u
   let start = (held - supplied) * 1e6
   echo "t_start_us_code$code = $&start"
   if start > worst

@@ -6,6 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
 
+# Tap k sits at VDD (29 + k)/313, so 29 units lie below tap 0, 255 between taps and 29 above tap 255.
 TAPS = 256
 UNITS_BELOW = 29
 UNITS_ABOVE = 29
@@ -19,7 +20,7 @@ STRING_UNIT = """\
 * unit resistor
 .subckt string256_unit top bottom vss
 * 2.06 %um body and 6.3 %um head give about 1.4 % sigma at w=1.41
-* 702 ohm of body (325 ohm/sq) plus 221 ohm of head (346 ohm um) is 924 ohm a unit
+* 702 ohm of body (325 ohm/sq) and 221 ohm of head (346 ohm um), 289 kohm for 313 units at tt
 xr top bottom vss sky130_fd_pr__res_high_po w=1.41 l=2.8
 .ends string256_unit
 """
@@ -33,7 +34,7 @@ TREE_UNITS = """\
 * lvt nfet, vth 0.69 V and 24 uA/um at VGS 0.81 V, ss_cold L=0.15 table
 xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt pfet at its shortest bin, vth 0.58 V and 7.4 uA/um at VSG 0.81 V, ss_cold L=0.35 table
-* w=3 holds the gate near 12.6 kohm at mid-rail at ss_cold
+* w=3 keeps the switch near 12.6 kohm at mid-rail at ss_cold
 xp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends dectree_switch
 
@@ -61,11 +62,11 @@ x1 vdd vss sel seln in1 out dectree_switch_upper
 # Levels from here up use the long-pfet switch.
 UPPER_LEVEL = 3
 
-# Select lines cross the whole leaf row (256 leaves at 3 um, 0.15 fF/um).
+# Select lines cross the leaf row (256 leaves at 3 um, 0.15 fF/um). The top two span less.
 SELECT_WIRE = {bit: "115f" for bit in range(BITS - 2)}
 SELECT_WIRE.update({BITS - 2: "60f", BITS - 1: "5f"})
 
-# A node above level 2 is routed half its subtree width to the parent mux.
+# A node above level 2 is routed half its subtree width to the parent mux, and out about 100 um to the OTA.
 NODE_WIRE = {3: "4f", 4: "7f", 5: "14f", 6: "29f", 7: "15f"}
 
 

@@ -2,20 +2,20 @@
 .subckt codebuf_driver vdd vss in true comp
 
 * input inverter
-* 1.5 um of gate keeps the pin load near 3 fF
+* Every pfet here is l=0.5. At l=0.15 an off pfet leaks 0.55 uA (w=3) with 1.98 V across it at ff_hot.
 xn1 inverted in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp1 inverted in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 inverted in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * true select
-* 342 uA/um at VGS 1.62 V, ss_cold L=0.15 table, 0.68 mA into about 1.9 pF on b0
-xn2 true inverted vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 78 uA/um at VSG 1.62 V, ss_cold L=0.15 table, so three times the nfet width
-xp2 true inverted vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* 342 uA/um at VGS 1.62 V (ss_cold, L=0.15 table) gives edges of a few ns into b0
+xn2 true inverted vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 20 uA/um at VSG 1.62 V, ss_cold L=0.5 table, so six times the nfet width
+xp2 true inverted vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * complement select
 * Driven from the true select to save a stage. The skew is one edge, a few ns.
-xn3 comp true vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3 comp true vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xn3 comp true vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3 comp true vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 .ends codebuf_driver
 
 .subckt codebuf vdd vss code0 code1 code2 code3 code4 code5 code6 code7 test_en

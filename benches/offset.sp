@@ -41,6 +41,9 @@ rpin6 drive6 code6 1k
 rpin7 drive7 code7 1k
 rtest test_en vss 1k
 
+* reltol 1e-5 because the default stops Newton up to 1 mV from the answer
+.option reltol=1e-5
+
 .control
 set num_threads=1
 * The operating point comes from a 100 us transient at full supply. The DC

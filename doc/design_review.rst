@@ -77,3 +77,10 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - serious
      - The low nibble is k where k has even parity and the complement of k where it has odd parity: 0, 30, 45, 51, 75, 85, 102, 120, 135, 153, 170, 180, 204, 210, 225, 255. Every pair of select bits then differs in both directions, and no step exceeds 30 LSB.
      - ``seq`` checks the 16 codes, and a planted reversed bus must fail ``seq`` and ``testmode`` (*later*)
+   * - 14
+     - At ff_hot (1.98 V, 125 C) the low-Vt output PMOS idles with only 0.12 V to 0.14 V of gate drive, so the folded source and PMOS cascode above gate_p sit in triode. The loop gain falls to 28 to 58 dB and RE moves 14.4 mV between the cells.
+     - serious
+     - Standard-Vt output PMOS (pfet_01v8 1000/0.2) with a low-Vt control PMOS of 40/0.5, and a bias replica of the whole PMOS side. This changes the plan's low-Vt output stage.
+     - ``load``, ``stability`` and ``startup`` at ff_hot; ``stability`` and ``power`` at ss_cold for the control's headroom
+
+Case 14 was found in the design runs of the OTA, after the plan was fixed. The change it forced has not been through a separate review of the kind described above.

@@ -15,7 +15,7 @@ gmid:
 
 # main job: the 256-code sweep at one corner, its figures and the DNL and INL plot
 sweep:
-	$(SIM) sweep --corner $(CORNER)
+	$(SIM) sweep --corner $(CORNER) --samples 0
 	$(PYTHON) -m jerstat.linearity build/signoff/jerstat.sim.sweep/spec/sweep/$(CORNER)/sweep.txt \
 		--table build/linearity_$(CORNER).csv
 	$(PYTHON) scripts/plot_linearity.py build/linearity_$(CORNER).csv doc/linearity_$(CORNER).png

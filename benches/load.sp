@@ -43,8 +43,9 @@ rtest test_en vss 1k
 * A DC sweep of this netlist falls back to gmin stepping at every code, about
 * 10 s a point, so the codes are stepped in a transient instead. Each code is
 * sampled just before the next edge, when the loop has settled.
-* reltol 1e-4 because the default stops Newton up to 1 mV early, half the load row
-.option klu reltol=1e-4
+* reltol 1e-4 because the default stops Newton up to 1 mV early, half the load row.
+* trtol 70 keeps the truncation tolerance, which scales with reltol, at its default.
+.option klu reltol=1e-4 trtol=70
 
 .control
 set num_threads=1

@@ -41,8 +41,9 @@ rpin6 drive6 code6 1k
 rpin7 drive7 code7 1k
 rtest test_en vss 1k
 
-* reltol 1e-5 because the default stops Newton up to 1 mV from the answer
-.option reltol=1e-5
+* reltol 1e-4 because the default stops Newton up to 1 mV from the answer.
+* trtol 70 keeps the truncation tolerance of the transient operating point at its default.
+.option reltol=1e-4 trtol=70
 
 .control
 set num_threads=1

@@ -44,11 +44,9 @@ xota vdd vss vdac inn ce tail_n tail_p fold_p cascode_p cascode_n classab_p clas
 * RE sense, dummy electrode and test pin
 xmux vdd vss test test_n re ce fb tp testmux
 
-* wire estimates, pad routes
+* pad routes, wire estimates
 cce_wire ce vss 60f
 cre_wire re vss 60f
-cvdac_wire vdac vss 20f
-
 .ends jerstat_probed
 
 xdut vdd vss code0 code1 code2 code3 code4 code5 code6 code7 test_en ibias ce re tp fb inn jerstat_probed

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the regular arrays spice/string256.spice and spice/dectree.spice."""
+"""Write the regular arrays spice/string256.spice and spice/dectree.spice, and the top level spice/jerstat.spice."""
 
 from pathlib import Path
 
@@ -151,10 +151,46 @@ def dectree():
     return "\n".join(lines) + "\n"
 
 
+BIAS_NETS = ["tail_n", "tail_p", "fold_p", "cascode_p", "cascode_n", "classab_p", "classab_n"]
+
+# Pad routes, wire estimates
+PAD_WIRE = {"ce": "60f", "re": "60f"}
+
+
+def jerstat():
+    codes = [f"code{bit}" for bit in range(BITS)]
+    selects = [f"b{bit}" for bit in range(BITS)] + [f"bn{bit}" for bit in range(BITS)]
+    taps = [tap(k) for k in range(TAPS)]
+    lines = [
+        HEADER,
+        wrapped(codes + ["test_en", "ibias", "ce", "re", "tp"], ".subckt jerstat vdd vss"),
+        "",
+        "* code and test selects",
+        wrapped(codes + ["test_en"] + selects + ["test", "test_n", "codebuf"], "xbuffer vdd vss"),
+        "",
+        "* string and tree",
+        wrapped(taps + ["string256"], "xstring vdd vss"),
+        wrapped(selects + taps + ["vdac", "dectree"], "xtree vdd vss"),
+        "",
+        "* potentiostat amplifier, output straight to the CE pad",
+        wrapped(["ibias"] + BIAS_NETS + ["bias"], "xbias vdd vss"),
+        wrapped(["vdac", "fb", "ce"] + BIAS_NETS + ["ota"], "xota vdd vss"),
+        "",
+        "* RE sense, dummy electrode and test pin",
+        "xmux vdd vss test test_n re ce fb tp testmux",
+        "",
+        "* pad routes, wire estimates",
+    ]
+    lines += [f"c{net}_wire {net} vss {value}" for net, value in PAD_WIRE.items()]
+    lines.append(".ends jerstat")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     SPICE.mkdir(exist_ok=True)
     (SPICE / "string256.spice").write_text(string256())
     (SPICE / "dectree.spice").write_text(dectree())
+    (SPICE / "jerstat.spice").write_text(jerstat())
 
 
 if __name__ == "__main__":

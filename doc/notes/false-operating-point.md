@@ -4,4 +4,4 @@
 
 **Cause.** The loop with its floating class-AB control has an unstable equilibrium with both output devices conducting. A transient started from that state returns to the regulated one (RE at 1.633 V, 55 uA) within 60 us, so no start-up reaches it, but the DC solver can.
 
-**Fix.** Every bench that needs an operating point takes it from a 100 us transient at full supply (`optran 0 0 0 0.2u 100u 0`), which is about six times the slowest start-up time seen. The sweep and load benches instead start with a ramp of the supply and hold code 0 until 100 us, and the start-up bench ramps the supply itself.
+**Fix.** Every bench that needs an operating point takes it from a 100 us transient at full supply (`optran 0 0 0 0.2u 100u 0`), which is about six times the slowest start-up time seen. The sweep, load and offset benches instead start with a ramp of the supply and hold their first code until 100 us, and the start-up bench ramps the supply itself. The offset bench was moved to a ramp after the transient operating point of one mismatch sample (seed 9) stopped with "timestep too small" in a full sign-off run, and that of another (seed 8) did not finish with a smaller step.

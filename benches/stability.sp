@@ -95,7 +95,6 @@ rpin7 drive7 code7 1k
 btest test_level 0 v = v(vdd) * v(test_drive)
 rtest test_level test_en 1k
 
-
 .control
 set num_threads=1
 * The operating point comes from a 100 us transient at full supply. The DC

@@ -83,6 +83,10 @@ def tap(k):
     return f"t{k}"
 
 
+def selects():
+    return [f"b{bit}" for bit in range(BITS)] + [f"bn{bit}" for bit in range(BITS)]
+
+
 def string256():
     units = UNITS_BELOW + TAPS - 1 + UNITS_ABOVE
     node = {0: "vss", units: "vdd"}
@@ -120,8 +124,7 @@ def tree_node(level, index):
 
 
 def dectree():
-    ports = (["vdd", "vss"] + [f"b{bit}" for bit in range(BITS)] + [f"bn{bit}" for bit in range(BITS)]
-             + [tap(k) for k in range(TAPS)] + ["out"])
+    ports = ["vdd", "vss"] + selects() + [tap(k) for k in range(TAPS)] + ["out"]
     lines = [HEADER, TREE_UNITS, wrapped(ports, ".subckt dectree")]
     for level in range(BITS):
         lines.append("")
@@ -159,18 +162,17 @@ PAD_WIRE = {"ce": "60f", "re": "60f"}
 
 def jerstat():
     codes = [f"code{bit}" for bit in range(BITS)]
-    selects = [f"b{bit}" for bit in range(BITS)] + [f"bn{bit}" for bit in range(BITS)]
     taps = [tap(k) for k in range(TAPS)]
     lines = [
         HEADER,
         wrapped(codes + ["test_en", "ibias", "ce", "re", "tp"], ".subckt jerstat vdd vss"),
         "",
         "* code and test selects",
-        wrapped(codes + ["test_en"] + selects + ["test", "test_n", "codebuf"], "xbuffer vdd vss"),
+        wrapped(codes + ["test_en"] + selects() + ["test", "test_n", "codebuf"], "xbuffer vdd vss"),
         "",
         "* string and tree",
         wrapped(taps + ["string256"], "xstring vdd vss"),
-        wrapped(selects + taps + ["vdac", "dectree"], "xtree vdd vss"),
+        wrapped(selects() + taps + ["vdac", "dectree"], "xtree vdd vss"),
         "",
         "* potentiostat amplifier, output straight to the CE pad",
         wrapped(["ibias"] + BIAS_NETS + ["bias"], "xbias vdd vss"),

@@ -75,9 +75,17 @@ xout_p out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.2 nf=20 ad=145 as=1
 * L=1 rather than 0.5 cuts the drift of the quiescent current with the output voltage
 xout_n out gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
 
-* Miller compensation, 2 x 8.7 pF
-* 17.4 pF against 17 uS of input gm at either end puts the unity-gain frequency near 140 kHz at tt
-xmiller_p gate_p out sky130_fd_pr__cap_mim_m3_1 w=66 l=66
-xmiller_n gate_n out sky130_fd_pr__cap_mim_m3_1 w=66 l=66
+* Miller compensation, 2 x 11.6 pF
+* 23 pF against 17 uS of input gm at either end puts the unity-gain frequency near 110 kHz at tt.
+* 2 x 8.7 pF left 51 degrees at code 128 at ss, -40 C with low C (MIM 11% low), where mid-scale gm is highest.
+* each in four units of 38 x 38 um, interleaved in the layout: ABBA up one column, BAAB up the other
+xmiller_p_1 gate_p out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xmiller_p_2 gate_p out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xmiller_p_3 gate_p out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xmiller_p_4 gate_p out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xmiller_n_1 gate_n out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xmiller_n_2 gate_n out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xmiller_n_3 gate_n out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xmiller_n_4 gate_n out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 .ends ota

@@ -5,7 +5,7 @@ CONFIG := signoff/jerstat.toml
 CORNER ?= tt
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all gmid sweep bench test pytest signoff clean
+.PHONY: all gmid sweep bench linearity-check test pytest layout signoff crossings clean
 
 all: test
 
@@ -20,6 +20,29 @@ sweep:
 		--table build/linearity_$(CORNER).csv
 	$(PYTHON) scripts/plot_linearity.py build/linearity_$(CORNER).csv doc/linearity_$(CORNER).png
 
+# composite INL against the full 256-code loop, outside CI
+# SEEDS defaults to the three samples with the largest offset step in the last
+# 30-sample run. signoff sim cannot run one sample alone, so samples 1 up to the
+# largest seed all run the short loop, and only the chosen ones add the full loop.
+LINEARITY_RUN ?= build/signoff/jerstat/spec/linearity
+SEEDS ?= $(shell $(PYTHON) -m jerstat.composite --largest-steps $(LINEARITY_RUN) 2>/dev/null)
+JOBS ?= 2
+CHECK_OUT := build/linearity_check
+LAST_SEED = $(shell printf '%s\n' $(SEEDS) 2 | sort -n | tail -n 1)
+FULL_AT = $(foreach n,1 2 3,$(if $(word $(n),$(SEEDS)),--at full_seed$(n)=$(word $(n),$(SEEDS))))
+
+linearity-check:
+	@test -n "$(SEEDS)" || { $(PYTHON) -m jerstat.composite --largest-steps $(LINEARITY_RUN); \
+		echo "linearity-check: no seeds, run the 30 samples or give SEEDS" >&2; exit 1; }
+	@test -z "$(word 4,$(SEEDS))" || { echo "linearity-check: at most three seeds" >&2; exit 1; }
+	$(SIM) linearity --corner tt --samples $(LAST_SEED) $(FULL_AT) -j $(JOBS) --out $(CHECK_OUT)
+	@for seed in $(SEEDS); do \
+		run=$$(ls -d $(CHECK_OUT)/spec/linearity/tt*_sample_$$seed) || exit 1; \
+		$(PYTHON) -m jerstat.composite $$run/taps.txt $$run/loop.txt --full $$run/full.txt \
+			> $(CHECK_OUT)/sample_$$seed.txt || exit 1; \
+		echo "sample $$seed ($$run)"; cat $(CHECK_OUT)/sample_$$seed.txt; \
+	done
+
 # one bench at one corner while designing: make bench BENCH=settle CORNER=ss_hot
 bench:
 	$(SIM) $(BENCH) --corner $(CORNER)
@@ -27,8 +50,25 @@ bench:
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+# the OTA's layout, drawn by a gdstk script, into build/gds/ota.gds
+layout:
+	$(PYTHON) layout/ota.py
+
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/ota.toml
+
+# each block's shortest bench at the crossings outside CI, then the sweep at ff, 1.62 V, 125 C
+# for the load row; the table goes to doc/crossings.md
+CROSSINGS := ff_hot_low_vdd,ff_cold_high_vdd,ss_cold_low_rc,ff_hot_high_rc
+# A missed row must not stop the rest, so the table shows every figure and marks the misses.
+crossings: layout
+	-signoff sim crossings/crossings.toml settle cmsweep stability startup --corner $(CROSSINGS) \
+		--samples 0 -j 8 --out build/crossings/benches
+	-signoff sim crossings/crossings.toml sweep --corner ff_hot_low_vdd --samples 0 --out build/crossings/sweep
+	$(PYTHON) scripts/crossings_table.py build/crossings/benches build/crossings/sweep \
+		--run "make crossings at commit $$(git rev-parse --short HEAD), the OTA extracted and every other block a schematic" \
+		> doc/crossings.md
 
 # the tests that CI runs
 test: pytest signoff

@@ -22,15 +22,35 @@ bsource source 0 v = 0.15 + v(fraction) * (v(vdd) - 0.3)
 rpath source inp 60k
 cpath inp vss 0.5p
 
+* pair currents
+* Copies of the schematic's pair devices, driven from the OTA's own nets through
+* ideal sources, read the pair currents. The extracted OTA's devices are
+* renumbered and cannot be probed, and the copies load nothing.
+bcopy_inp copy_inp 0 v = v(inp)
+bcopy_inn copy_inn 0 v = v(re)
+bcopy_common_n copy_common_n 0 v = v(xota.common_n)
+bcopy_common_p copy_common_p 0 v = v(xota.common_p)
+bcopy_top_right copy_top_right 0 v = v(xota.fold_top_right)
+bcopy_top_left copy_top_left 0 v = v(xota.fold_top_left)
+bcopy_bottom_right copy_bottom_right 0 v = v(xota.fold_bottom_right)
+bcopy_bottom_left copy_bottom_left 0 v = v(xota.fold_bottom_left)
+vmeter_n_plus copy_top_right meter_n_plus 0
+vmeter_n_minus copy_top_left meter_n_minus 0
+vmeter_p_plus copy_bottom_right meter_p_plus 0
+vmeter_p_minus copy_bottom_left meter_p_minus 0
+xcopy_n_plus meter_n_plus copy_inp copy_common_n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcopy_n_minus meter_n_minus copy_inn copy_common_n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcopy_p_plus meter_p_plus copy_inp copy_common_p copy_common_p sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcopy_p_minus meter_p_minus copy_inn copy_common_p copy_common_p sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
 .control
 set num_threads=1
-save v(inp) v(re) @m.xota.xpair_n_plus.msky130_fd_pr__nfet_01v8_lvt[id] @m.xota.xpair_n_minus.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xota.xpair_p_plus.msky130_fd_pr__pfet_01v8_lvt[id] @m.xota.xpair_p_minus.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(inp) v(re) i(vmeter_n_plus) i(vmeter_n_minus) i(vmeter_p_plus) i(vmeter_p_minus)
 dc vsweep 0 1 0.004
 
 * pair currents, not tail currents: an idle tail still carries the steered current
-let npair = abs(@m.xota.xpair_n_plus.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xota.xpair_n_minus.msky130_fd_pr__nfet_01v8_lvt[id])
-let ppair = abs(@m.xota.xpair_p_plus.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xota.xpair_p_minus.msky130_fd_pr__pfet_01v8_lvt[id])
+let npair = abs(i(vmeter_n_plus)) + abs(i(vmeter_n_minus))
+let ppair = abs(i(vmeter_p_plus)) + abs(i(vmeter_p_minus))
 let nshare = npair / vecmax(npair)
 let pshare = ppair / vecmax(ppair)
 meas dc n_on_v find v(inp) when nshare=0.5 rise=1
@@ -41,6 +61,7 @@ echo "overlap_mv = $&overlap"
 let follow = abs(v(re) - v(inp)) * 1000
 let worst = vecmax(follow)
 echo "follower_error_max_mv = $&worst"
+rusage all
 .endc
 
 .end

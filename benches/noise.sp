@@ -46,17 +46,31 @@ rtest test_en vss 1k
 
 .control
 set num_threads=1
-* The operating point comes from a 100 us transient at full supply. The DC
-* solver can settle on an unstable state of the class-AB loop (both output
-* devices on) that no start-up reaches.
-optran 0 0 0 0.2u 100u 0
-alter vcode dc = 128
 
+* The operating point comes from the DC solver. Its stepping once settled on an
+* unstable state of the class-AB loop with both output devices on, so the same
+* operating point, from the same start, is checked first. ngspice's transient
+* operating point hung at the cold corners (see the note on transient operating
+* points).
+let regulation_mv = 0
+alter vcode dc = 128
+op
+let regulation_mv = abs(v(re) - v(xdut.vdac)) * 1000
+
+reset
+alter vcode dc = 128
 noise v(re) vwe lin 1 1k 1k 1
 setplot noise1
 let density = onoise_spectrum * 1e9
-echo "vn_1k_nv = $&density"
-print all > noise_at_1k.txt
+
+* no noise figure from an operating point that is not the regulated one
+if regulation_mv > 10
+  echo "unregulated operating point: $&regulation_mv mV"
+else
+  echo "vn_1k_nv = $&density"
+  print all > noise_at_1k.txt
+end
+rusage all
 .endc
 
 .end

@@ -95,45 +95,57 @@ rpin7 drive7 code7 1k
 btest test_level 0 v = v(vdd) * v(test_drive)
 rtest test_level test_en 1k
 
+* keep each analysis's operating point for the regulation check
+.option keepopinfo
+
 .control
 set num_threads=1
-* The operating point comes from a 100 us transient at full supply. The DC
-* solver can settle on an unstable state of the class-AB loop (both output
-* devices on) that no start-up reaches.
-optran 0 0 0 0.2u 100u 0
 let pm_worst = 360
+let unregulated = 0
 let fu_worst = 1e12
 
 * cells: 1 is 5 Mohm, 2 is 6 kohm, 3 is the dummy electrode with both pads open
 foreach cell 1 2 3
-  if $cell = 3
-    alter vtest dc = 1
-    alter rsolution = 1e12
-    alter rpad = 1e12
-  else
-    alter vtest dc = 0
-    alter rsolution = 54
-    alter rpad = 1m
-  end
-  if $cell = 2
-    alter rcharge = 6k
-  else
-    alter rcharge = 5meg
-  end
-
   foreach code 0 128 255
-    alter vcode dc = $code
+    foreach injection 1 0
+      * Each analysis takes its operating point from the DC solver, which then
+      * starts from the same reset state every time. Its stepping once settled on
+      * an unstable state of the class-AB loop with both output devices on, so the
+      * operating point kept with the voltage injection is checked below. ngspice's
+      * transient operating point hung at the cold corners (see the note on
+      * transient operating points).
+      reset
+      if $cell = 3
+        alter vtest dc = 1
+        alter rsolution = 1e12
+        alter rpad = 1e12
+      end
+      if $cell = 2
+        alter rcharge = 6k
+      end
+      alter vcode dc = $code
 
-    alter @vprobe[acmag] = 1
-    alter @iprobe[acmag] = 0
-    ac dec 20 10 100meg
-    let tv = -v(fb) / v(inn)
-    set voltage_plot = $curplot
-
-    alter @vprobe[acmag] = 0
-    alter @iprobe[acmag] = 1
-    ac dec 20 10 100meg
-    let ti = i(vprobe) / (1 - i(vprobe))
+      * voltage injection, then current injection
+      if $injection = 1
+        alter @vprobe[acmag] = 1
+        alter @iprobe[acmag] = 0
+        ac dec 20 10 100meg
+        let tv = -v(fb) / v(inn)
+        set voltage_plot = $curplot
+        setplot previous
+        let regulation_mv = abs(v(inn) - v(xdut.vdac)) * 1000
+        if regulation_mv > 10
+          let unregulated = unregulated + 1
+          echo "unregulated operating point, cell $cell code $code: $&regulation_mv mV"
+        end
+        setplot $voltage_plot
+      else
+        alter @vprobe[acmag] = 0
+        alter @iprobe[acmag] = 1
+        ac dec 20 10 100meg
+        let ti = i(vprobe) / (1 - i(vprobe))
+      end
+    end
 
     let tv = {$voltage_plot}.tv
     let loop = (tv * ti - 1) / (tv + ti + 2)
@@ -156,8 +168,12 @@ foreach cell 1 2 3
   end
 end
 
-echo "pm_min_deg = $&pm_worst"
+* no phase margin from an operating point that is not the regulated one
+if unregulated = 0
+  echo "pm_min_deg = $&pm_worst"
+end
 echo "fu_cell_min_khz = $&fu_worst"
+rusage all
 .endc
 
 .end

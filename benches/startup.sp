@@ -77,6 +77,7 @@ end
 if valid
   echo "t_start_us = $&worst"
 end
+rusage all
 .endc
 
 .end

@@ -1,4 +1,4 @@
-jerstat code sweep, 5 Mohm cell
+jerstat code sweep, 5 Mohm cell then 6 kohm cell
 
 .include spice/jerstat.spice
 
@@ -22,15 +22,15 @@ rtester tp vss 100meg
 ctester tp vss 30p
 
 * code pins through 1 kohm, 2 ns edges: code 0 from power-up, code k from 100 us + k T
-* to 100 us + (k + 1) T, T = 6 us
-vbit0 drive0 0 pulse(0 {vdd} 106u 2n 2n 5.998u 12u)
-vbit1 drive1 0 pulse(0 {vdd} 112u 2n 2n 11.998u 24u)
-vbit2 drive2 0 pulse(0 {vdd} 124u 2n 2n 23.998u 48u)
-vbit3 drive3 0 pulse(0 {vdd} 148u 2n 2n 47.998u 96u)
-vbit4 drive4 0 pulse(0 {vdd} 196u 2n 2n 95.998u 192u)
-vbit5 drive5 0 pulse(0 {vdd} 292u 2n 2n 191.998u 384u)
-vbit6 drive6 0 pulse(0 {vdd} 484u 2n 2n 383.998u 768u)
-vbit7 drive7 0 pulse(0 {vdd} 868u 2n 2n 767.998u 1536u)
+* to 100 us + (k + 1) T, T = 11 us
+vbit0 drive0 0 pulse(0 {vdd} 111u 2n 2n 10.998u 22u)
+vbit1 drive1 0 pulse(0 {vdd} 122u 2n 2n 21.998u 44u)
+vbit2 drive2 0 pulse(0 {vdd} 144u 2n 2n 43.998u 88u)
+vbit3 drive3 0 pulse(0 {vdd} 188u 2n 2n 87.998u 176u)
+vbit4 drive4 0 pulse(0 {vdd} 276u 2n 2n 175.998u 352u)
+vbit5 drive5 0 pulse(0 {vdd} 452u 2n 2n 351.998u 704u)
+vbit6 drive6 0 pulse(0 {vdd} 804u 2n 2n 703.998u 1408u)
+vbit7 drive7 0 pulse(0 {vdd} 1508u 2n 2n 1407.998u 2816u)
 rpin0 drive0 code0 1k
 rpin1 drive1 code1 1k
 rpin2 drive2 code2 1k
@@ -41,10 +41,11 @@ rpin6 drive6 code6 1k
 rpin7 drive7 code7 1k
 rtest test_en vss 1k
 
-* A DC sweep of this netlist falls back to gmin stepping at every code, about
-* 10 s a point, so the codes are stepped in a transient instead, which starts
-* with a 10 us power-up ramp rather than an operating point. Each code is
-* sampled just before the next edge, when the loop has settled.
+* A DC sweep of this netlist falls back to gmin stepping at every code, so the
+* codes are stepped in a transient that starts from a 10 us power-up ramp rather
+* than an operating point. Each code is held 11 us, 4.6 time constants of the
+* loop at its slowest (67 kHz at ss_hot), which settles a 1-LSB step to 0.01 LSB,
+* and is sampled just before the next edge.
 * reltol 1e-4 because the default stops Newton up to 1 mV early, a false DNL of 0.2 LSB.
 * trtol 70 keeps the truncation tolerance, which scales with reltol, at its default.
 .option klu reltol=1e-4 trtol=70
@@ -52,36 +53,53 @@ rtest test_en vss 1k
 .control
 set num_threads=1
 save v(re) v(vdd) @r.xdut.xstring.xu312.xr.rbody[i]
-tran 0.1u 1636u 0 0.5u uic
-
-let codes = vector(256)
-let levels = vector(256)
+let light = vector(256)
+let heavy = vector(256)
 let supplies = vector(256)
-let k = 0
-while k < 256
-  let when = 100e-6 + (k + 1) * 6e-6 - 50e-9
-  meas tran level find v(re) at=when
-  meas tran supply find v(vdd) at=when
-  let codes[k] = k
-  let levels[k] = level
-  let supplies[k] = supply
-  let k = k + 1
+let codes = vector(256)
+
+foreach cell 5000000 6000
+  alter rcharge = $cell
+  tran 0.1u 2916u 0 0.5u uic
+
+  let k = 0
+  while k < 256
+    let when = 100e-6 + (k + 1) * 11e-6 - 50e-9
+    meas tran level find v(re) at=when
+    if $cell = 6000
+      let heavy[k] = level
+    else
+      meas tran supply find v(vdd) at=when
+      let light[k] = level
+      let supplies[k] = supply
+      let codes[k] = k
+    end
+    let k = k + 1
+  end
+
+  if $cell = 5000000
+    meas tran string find @r.xdut.xstring.xu312.xr.rbody[i] at=110.95e-6
+    let string_ua = abs(string) * 1e6
+    echo "string_current_ua = $&string_ua"
+  end
 end
 
-meas tran string find @r.xdut.xstring.xu312.xr.rbody[i] at=105.95e-6
-let string_ua = abs(string) * 1e6
-echo "string_current_ua = $&string_ua"
+* load regulation on every code
+let shift = abs(heavy - light) * 1000
+let worst = vecmax(shift)
+echo "shift_max_mv = $&worst"
 
 * one row a code, for the extractor
-set sweep_plot = $curplot
 setplot new
-let code = {$sweep_plot}.codes
-let re = {$sweep_plot}.levels
-let vdd = {$sweep_plot}.supplies
+let code = codes
+let re = light
+let re_6k = heavy
+let vdd = supplies
 setscale code
 set wr_vecnames
 set wr_singlescale
-wrdata sweep.txt code re vdd
+wrdata sweep.txt code re vdd re_6k
+rusage all
 .endc
 
 .end

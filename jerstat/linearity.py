@@ -27,46 +27,47 @@ class Linearity:
         return index, values[index]
 
 
-def read_sweep(path):
-    """Return (re, vdd) per code from a file with named columns code, re and vdd."""
+def read_code_table(path, columns, error=SweepError):
+    """Rows of the named columns from a wrdata file with a header line, keyed by code."""
     path = Path(path)
     if not path.is_file():
-        raise SweepError(f"{path}: no sweep file")
+        raise error(f"{path}: no such file")
     lines = [line.split() for line in path.read_text().splitlines()
              if line.strip() and not line.lstrip().startswith("#")]
     if not lines:
-        raise SweepError(f"{path}: empty")
+        raise error(f"{path}: empty")
     names = lines[0]
-    missing = [name for name in ("code", "re", "vdd") if name not in names]
+    missing = [name for name in ("code", *columns) if name not in names]
     if missing:
-        raise SweepError(f"{path}: no column {', '.join(missing)} in header {' '.join(names)}")
-    column = {name: names.index(name) for name in ("code", "re", "vdd")}
+        raise error(f"{path}: no column {', '.join(missing)} in header {' '.join(names)}")
 
-    re_of_code = {}
-    vdd_of_code = {}
+    rows = {}
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
-            raise SweepError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+            raise error(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
         try:
-            values = [float(field) for field in fields]
+            values = dict(zip(names, (float(field) for field in fields)))
         except ValueError:
-            raise SweepError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SweepError(f"{path}:{number}: not finite: {' '.join(fields)}")
-        code_value = values[column["code"]]
-        code = round(code_value)
-        if abs(code_value - code) > 1e-3 or not 0 <= code < CODES:
-            raise SweepError(f"{path}:{number}: code {code_value} is not one of 0..{CODES - 1}")
-        if code in re_of_code:
-            raise SweepError(f"{path}:{number}: code {code} repeated")
-        re_of_code[code] = values[column["re"]]
-        vdd_of_code[code] = values[column["vdd"]]
+            raise error(f"{path}:{number}: not a number: {' '.join(fields)}") from None
+        if not all(math.isfinite(value) for value in values.values()):
+            raise error(f"{path}:{number}: not finite: {' '.join(fields)}")
+        code = round(values["code"])
+        if abs(values["code"] - code) > 1e-3 or not 0 <= code < CODES:
+            raise error(f"{path}:{number}: code {values['code']} is not one of 0..{CODES - 1}")
+        if code in rows:
+            raise error(f"{path}:{number}: code {code} repeated")
+        rows[code] = {name: values[name] for name in columns}
+    return rows
 
-    absent = [code for code in range(CODES) if code not in re_of_code]
+
+def read_sweep(path):
+    """Return (re, vdd) per code from a file with named columns code, re and vdd."""
+    rows = read_code_table(path, ("re", "vdd"))
+    absent = [code for code in range(CODES) if code not in rows]
     if absent:
         raise SweepError(f"{path}: {len(absent)} codes missing, first {absent[0]}")
-    re = [re_of_code[code] for code in range(CODES)]
-    vdd = [vdd_of_code[code] for code in range(CODES)]
+    re = [rows[code]["re"] for code in range(CODES)]
+    vdd = [rows[code]["vdd"] for code in range(CODES)]
     if min(vdd) <= 0:
         raise SweepError(f"{path}: supply not positive")
     return re, vdd

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported faults they could show. A second review of the plan added case 13. Each case below is kept with the fix taken into the design and the bench that covers it. Benches run at the CI corners tt, ss_cold, ss_hot and ff_hot unless a corner is named. A run marked *later* belongs to a part that is not built yet, and its row stands in ``signoff/pending``.
+The plan was reviewed before any circuit work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported faults they could show. A second reading of the plan added case 13. Each case below is kept with the fix taken into the design and the bench that covers it. Benches run at the CI corners tt, ss_cold, ss_hot and ff_hot unless a corner is named. A run marked *later* belongs to a part that is not built yet, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - At 1.62 V and 125 C, code 0 into the 6 kohm cell, an nfet sized to sink 150 uA at -40 C gives about 94 uA. RE rises 20 to 35 mV.
      - serious
      - Both output devices sized at the hot, low-supply corner as well as cold; ss_hot is a CI corner.
-     - ``load`` at ss_hot; ``load`` at ff, 1.62 V, 125 C outside CI (*later*, with the corner crossings)
+     - ``sweep`` (row ``load_shift``) at ss_hot; ``sweep`` at ff, 1.62 V, 125 C in ``make crossings``
    * - 4
      - At ff_hot, code 0 into 6 kohm, the sinking device sits in triode, the output stage's gain falls to about 0.3 and a 0-16-0 step takes 17 to 26 us.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - On two cores, 70 CPU minutes of CI is 35 minutes, over the 30-minute aim.
      - moderate
      - 60 CPU minutes as the budget, faults only on short benches, sweeps warm-started.
-     - The first full CI run's times, recorded in the README
+     - Replaced by case B1
    * - 13
      - The codes 16 k + bitrev(k) are bit palindromes (b7 = b0, b6 = b1, b5 = b2, b4 = b3). A code bus wired in reverse, or a bridge between code3 and code4, passes every test-mode reading, while in normal use code 1 would select tap 128.
      - serious
@@ -81,6 +81,56 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - At ff_hot (1.98 V, 125 C) the low-Vt output PMOS idles with only 0.12 V to 0.14 V of gate drive, so the folded source and PMOS cascode above gate_p sit in triode. The loop gain falls to 28 to 58 dB and RE moves 14.4 mV between the cells.
      - serious
      - Standard-Vt output PMOS (pfet_01v8 1000/0.2) with a low-Vt control PMOS of 40/0.5, and a bias replica of the whole PMOS side. This changes the plan's low-Vt output stage.
-     - ``load``, ``stability`` and ``startup`` at ff_hot; ``stability`` and ``power`` at ss_cold for the control's headroom
+     - ``sweep`` (row ``load_shift``), ``stability`` and ``startup`` at ff_hot; ``stability`` and ``power`` at ss_cold for the control's headroom
 
-Case 14 was found in the design runs of the OTA, after the plan was fixed. The change it forced has not been through a separate review of the kind described above.
+Case 14 was found in the design runs of the OTA, after the plan was fixed. The second review below went through the change it forced. It checked the class-AB control's headroom at ss_cold (classab_p about 0.20 V above vss) and the cost of routing capacitance on gate_p and gate_n (about 0.2 degree of phase margin per 100 fF), and found no fault there.
+
+Second review
+-------------
+
+After the first stage the plan changed in its test codes, its output stage as built (standard-Vt output PMOS, replica bias), its CPU budget, the OTA layout, the model and the planted faults. The revised plan and the built OTA, bias and test mux were reviewed again by a reviewer with no part in the plan, looking for failures at limits, at mode changes and against the budgets. It found sound the class-AB headroom at ss_cold, the routing cost on the output gates, a 30-LSB test step settling inside a 20 us strobe at ss_hot, and the parity test codes (all 28 bit pairs in both orders). A second reader then checked the linearity bench alone against the nominal sweep and found cases B5 to B7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - CI on two cores at the end of the third stage. Without a DC code sweep the transient benches come to about 300 CPU minutes even after a 2x gain, which is 150 minutes on two cores against a 2-hour limit. A 6 us hold is also short of 0.01 LSB at ss_hot, which needs 7.6 us.
+     - serious
+     - 240 CPU minutes for the whole run (180 at the end of the second stage). INL and both offsets come from one linearity bench, the load row from the sweep bench, and the transient operating points are shorter. A transient that stays keeps a maximum step and a hold of 4.6 time constants at the slowest corner (11 us at ss_hot). The DC cause was then found in the simulator mode, which no circuit change cures.
+     - The CPU table of the full CI run in the README, the pending row ``cpu-budget`` until it is met, and the note on the DC solver
+   * - B2
+     - The string fault (27 units below tap 0) moves the model's error at code 0 to -1.83 LSB, but a single model bench also carries the transistor sweep, so the fault would rerun four whole-circuit sweeps.
+     - moderate
+     - Two model benches, ``model_fit`` (block runs, parameters, model sweep and the model's own transfer row) and ``model`` (adds the transistor sweep and the 2 mV agreement).
+     - The fault on ``model_fit``'s transfer row (*later*)
+   * - B3
+     - A reversed code bus in the sequencer. If the normal-mode half of the test-mode bench also runs through the sequencer, RE and tp see the same wrong code and the match stays near zero.
+     - moderate
+     - The logic fault aims at ``seq_bench``, and the normal-mode half of ``testmode`` drives the code pins from the bench.
+     - ``seq`` with the planted reversed bus, ``testmode`` at every corner (*later*)
+   * - B4
+     - The OTA's analog configuration had no locked limits of its own, so its DRC, LVS and follower row could not be signed off.
+     - moderate
+     - Locked OTA limits (kind analog, the four corners, the follower's phase margin of at least 55 degrees on the OTA alone).
+     - ``signoff run signoff/ota.toml`` in CI
+   * - B5
+     - The linearity bench's one agreement check at tt without mismatch cannot see its own error. There the offset step between the pairs is 40 uV, while over 30 samples the worst step is about 4.6 mV, which alone adds about 0.24 LSB of INL. A composite without the offset term would still agree within 0.05 LSB at nominal.
+     - serious
+     - Each sample checks itself at four codes off the interpolation grid inside both transitions (54, 66, 210, 226), held to 0.05 LSB over the 30 samples. A sample's offset also moves between the coarse grid codes, so codes 32 and 192 are checked too. Outside CI a make target compares the full loop and the composite for the three samples with the largest offset step.
+     - ``linearity`` at tt over 30 samples (row ``interp_error``); ``make linearity-check``, recorded in a note
+   * - B6
+     - Codes every 4th over 64 to 80, like the settle bench's crossover edge, miss both offset transitions of the nominal sweep (codes 51 to 68 and 207 to 234). Sampled every 16 codes, a 17-code transition leaves up to 0.15 of its step, about 0.06 LSB at a 4.6 mV step.
+     - moderate
+     - Every 4th code over 44 to 76 and over 200 to 236, fixed in the deck from the nominal sweep.
+     - ``linearity`` (row ``interp_error``)
+   * - B7
+     - A hold of 4.6 time constants settles a 1-LSB step to 0.01 LSB but leaves 0.16 LSB of a 16-code step, always of one sign, a false INL of up to -0.15 LSB. The multiples of 16 are also the tree's major carries.
+     - moderate
+     - Each sampled code is held about 7.4 time constants, and the coarse grid sits at 8 + 16 n. Since the Miller capacitors grew for the cold low-C crossing, that is 13 us at tt.
+     - ``make linearity-check`` against the full loop

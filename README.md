@@ -17,67 +17,100 @@ jerstat is an 8-bit potentiostat DAC for an electrochemical biosensor on SKY130.
 
 All six blocks are hand-written SPICE subcircuits in `spice/`, one block a file, with the reason for each size beside the device. The string and the tree are regular arrays written by `scripts/gen_arrays.py`. The OTA is a rail-to-rail complementary folded cascode with an nfet_01v8_lvt n-pair and a pfet_01v8_lvt p-pair, so that both pairs overlap by several hundred millivolts even when slow and cold, and a Miller-compensated class-AB output stage with a floating control. Devices are sized from gm/ID tables that `make gmid` builds in ngspice at every corner.
 
+The OTA is drawn. `layout/ota.py` builds it with gdstk from plain rectangles of the kit's layers, and sign-off extracts it (capacitance only), so every bench of the whole circuit simulates the extracted OTA with the other five blocks as schematics.
+
 ## Results
 
-All figures below come from the schematic (every block as transistors, with estimated wire loads), in the full `signoff run` of commit de98205 made by `.ci/run` on 8 cores. No block is drawn yet, so nothing is from an extracted layout, and no figure comes from a model.
+All figures below come from the full `.ci/run` of commit 7b46de4 in a fresh clone on 8 cores (19.5 minutes of wall time), in which the OTA was the extracted layout and the other five blocks were schematics with estimated wire loads. No figure comes from a model yet.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DNL, 256 codes | at most 0.5 LSB | 0.043 | 0.063 | 0.024 | 0.038 |
-| transfer error against VDD (29 + k)/313 | at most 1 LSB | 0.033 | 0.053 | 0.153 | 0.090 |
-| RE move from the 5 Mohm to the 6 kohm cell | at most 2 mV | 0.21 | 0.20 | 0.19 | 0.28 |
-| phase margin, worst of nine cases | at least 55 deg | 58.2 | 56.3 | 60.8 | 58.6 |
-| lowest unity-gain frequency into the cell | | 129 kHz | 131 kHz | 97 kHz | 128 kHz |
-| 16-LSB step to 0.5 LSB | at most 10 us | 4.17 | 4.22 | 5.22 | 4.12 |
-| start-up to 0.5 LSB | at most 50 us | 13.9 | 17.6 | 11.6 | 11.6 |
-| input pair overlap (the project's own row) | at least 100 mV | 732 | 292 | 665 | 1242 |
+| DNL, 256 codes | at most 0.5 LSB | 0.0004 | 0.0017 | 0.0021 | 0.0117 |
+| transfer error against VDD (29 + k)/313 | at most 1 LSB | 0.017 | 0.011 | 0.138 | 0.091 |
+| RE move from the 5 Mohm to the 6 kohm cell, worst code | at most 2 mV | 0.090 | 0.058 | 0.150 | 0.243 |
+| phase margin, worst of nine cases | at least 55 deg | 65.4 | 63.5 | 67.5 | 66.1 |
+| lowest unity-gain frequency into the cell | | 90 kHz | 88 kHz | 67 kHz | 92 kHz |
+| 16-LSB step to 0.5 LSB, worst edge | at most 10 us | 6.32 | 6.66 | 7.95 | 6.00 |
+| start-up to 0.5 LSB | at most 50 us | 17.4 | 21.5 | 15.4 | 14.0 |
+| input pair overlap (the project's own row) | at least 100 mV | 725 | 274 | 656 | 1239 |
 | string current | | 6.23 uA | 5.09 uA | 4.76 uA | 7.59 uA |
-| RE noise at 1 kHz (stretch row, not met) | at most 60 nV/rtHz | 126 | 111 | 154 | 149 |
+| RE noise at 1 kHz (stretch row, not met) | at most 60 nV/rtHz | 131 | 118 | 160 | 153 |
+| OTA alone as a follower, phase margin (OTA configuration) | at least 55 deg | 65.7 | 64.7 | 68.0 | 66.2 |
 
-At tt the quiescent power is 109 uW against 200 uW, and the endpoint-fit INL of the 30 mismatch samples is at most 0.45 LSB (limit 1 LSB). In that run the offset bench lost one mismatch sample, whose operating point failed, so the offset rows were not measured there. The bench now starts from a power-up ramp, and `signoff sim signoff/jerstat.toml offset --samples 30` on it gave an offset sigma of 1.51 mV in the p-pair region and 1.61 mV in the n-pair region (limit 2.5 mV), from the schematic. The OTA's own flicker noise sets most of the RE noise (121 of 126 nV/rtHz at tt), as the plan expected. The planted fault, a slipped decimal point in the class-AB replica of the bias block, raised the power at tt to 520 uW and was caught.
+At tt the quiescent power is 106.7 uW against 200 uW. Over the 30 mismatch samples at tt the endpoint-fit INL is at most 0.52 LSB (limit 1 LSB, sample 6), and the OTA's offset sigma is 1.85 mV in the p-pair region and 1.32 mV in the n-pair region (limit 2.5 mV). These come from the linearity bench, which reads every string tap and the loop's offset at 38 codes in one run a sample and builds the transfer from them (see `doc/notes/`). Its check of its own interpolation missed by at most 0.014 LSB over the 30 samples (the project's row, 0.05 LSB). The OTA's own flicker noise sets most of the RE noise (126 of 131 nV/rtHz at tt), as the plan expected. The planted circuit fault raised the power at tt to 458 uW and was caught, and the layout fault was caught by LVS.
 
 The DNL and INL at tt, from the same run:
 
 ![DNL and INL at tt](doc/linearity_tt.png)
 
-The spikes at codes 64, 96, 128, 160 and 192 (at most 0.043 LSB) are what is left of the major-carry glitches after the 6 us that each code is held in the transient sweep.
+Each code is held 11 us in the sweep, 4.6 time constants of the loop at its slowest corner, so what is left above code 150 is the microvolt resolution of the readings.
+
+## Layout of the OTA
+
+![The drawn OTA](doc/ota_layout.png)
+
+The OTA takes 39,299 um2 (230 x 171 um), the area that sign-off reports from LVS. Magic's full rules and the kit's KLayout deck find no error, netgen matches the layout to `spice/ota.spice` (30 devices, 12 ports), and extraction adds 3,880 fF of wiring capacitance.
+
+The p side (tail, p-pair and its steering device, folded sources, output PMOS) sits in the left column and the n side with the class-AB control in the right one, with a routing channel between them in which every net has one vertical metal3 trunk. Every block is a set of MOSFET rows in its own tap ring, with a tap rung between rows, so no diffusion lies more than 7.3 um from a tap. The n-pair, the p-pair, the steering devices, the folded sources and the bottom mirror are common-centroid with a dummy finger at each end, and the output devices sit at the bottom edge with 3 um to 5 um vdd, vss and out buses. Each Miller capacitor is four 38 x 38 um MIM units, interleaved ABBA up one column and BAAB up the other over the p side, with the bottom plates on out and the top plates on gate_p and gate_n. Every port is labelled on its metal3 trunk.
+
+The rest of the macro has not been drawn. Estimated from the unit sizes with a footprint for each device, the tree's 510 transmission gates would take about 15,000 um2, the test mux about 12,800 um2 (most of it the 20 pF of MIM), the 313 string units about 5,000 um2, the bias block about 2,500 um2 and the code buffer under 300 um2, so the macro would come to roughly 75,000 um2 before its top-level wiring. This is an estimate, not a drawn area.
+
+## Corners, crossings and faults
+
+CI runs four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), and 30 fixed-seed mismatch samples at tt. `make crossings` runs each block's shortest bench once more at four crossings outside CI. The table is in `doc/crossings.md`, and every row is met there. The first crossing run found the loop at 51 degrees at ss, -40 C with low R and C, which is why the Miller capacitors grew (see `doc/notes/`).
+
+Two faults are planted and must be caught:
+
+| fault | planted in | caught by |
+|---|---|---|
+| the NMOS output replica of the bias block drawn at 0.85 um instead of 8.5 um | `spice/bias.spice` | the power row at tt |
+| the n-pair's drains exchanged | `layout/ota.py` | LVS of the OTA |
 
 ## CPU time
 
-The full run of commit de98205 took 491 CPU minutes of simulation, 68.6 minutes of wall time on 8 cores, against the plan's budget of 60 CPU minutes. The code sweeps are transients of the whole circuit, because every DC point of this netlist falls back to gmin stepping in ngspice (see the notes in `doc/notes/`). The times are each run's wall time from its files, one ngspice thread a run.
+The same CI run took 136.6 CPU minutes of simulation, against the plan's budget of 180 at this stage (240 with every stage built). Each figure is the time that `rusage all` printed at the end of each ngspice run, one thread a run, summed by `scripts/cpu_table.py` over the run folders of both configurations. The layout checks' time is sign-off's own.
 
-| bench | runs | CPU minutes |
+| runs of | runs | CPU minutes |
 |---|---|---|
-| sweep | 34 | 286 |
-| load | 4 | 63 |
-| offset | 30 | 53 |
-| stability | 4 | 51 |
-| settle | 4 | 18 |
-| noise | 4 | 9 |
-| startup | 4 | 5 |
-| cmsweep | 4 | 4 |
-| power | 1 | 3 |
-| planted fault (power at tt) | 1 | 4 |
+| sweep, both cells | 4 | 48.7 |
+| linearity | 30 | 43.2 |
+| stability | 4 | 14.9 |
+| cmsweep | 4 | 11.5 |
+| settle | 4 | 9.5 |
+| startup | 4 | 3.3 |
+| noise | 4 | 3.1 |
+| follower (OTA configuration) | 4 | 1.0 |
+| power | 1 | 0.7 |
+| power under the planted circuit fault | 1 | 0.5 |
+| DRC, LVS and extraction of the OTA | 1 | 0.2 |
+| total | 61 | 136.6 |
+
+On two cores the same run would take a little over an hour. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
 
 ## Running it
 
 | command | what it does |
 |---|---|
-| `make sweep` | the main job: the 256-code sweep at tt (`CORNER=ss_cold` for another corner), its DNL, INL and transfer figures, and `doc/linearity_tt.png` |
-| `make test` | the tests: pytest, then `signoff run signoff/jerstat.toml` on every bench, corner and mismatch sample |
+| `make sweep` | the main job: both 256-code sweeps at tt (`CORNER=ss_cold` for another corner), their DNL, INL, transfer and load figures, and `doc/linearity_tt.png` |
+| `make test` | the tests: pytest, the OTA layout, then `signoff run` on `signoff/jerstat.toml` and `signoff/ota.toml` |
 | `make bench BENCH=settle CORNER=ss_hot` | one bench at one corner while designing |
+| `make layout` | the OTA's GDS, into `build/gds/ota.gds` |
+| `make crossings` | each block's shortest bench at the four crossings, into `doc/crossings.md` |
+| `make linearity-check` | the composite INL against the full 256-code loop for the three samples with the largest offset step, after a 30-sample run |
 | `make gmid` | gm/ID tables of the four device types at every corner, into `build/gmid` |
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pytest and matplotlib, and the sign-off command `signoff`. `signoff run` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Until the parts listed in `signoff/pending` are built and met, a clean run ends with SIGNOFF OPEN.
+The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pytest, matplotlib and gdstk, and the sign-off command `signoff`, which runs Magic, netgen and KLayout for the layout checks. `signoff run` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Until the parts listed in `signoff/pending` are built and met, a clean run ends with SIGNOFF OPEN. `scripts/plot_layout.py` needs the klayout Python module (`$PYTHON_EXE` has it) and is not run in CI.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | the six blocks and the top level `jerstat` |
+| `layout/` | the OTA's layout script |
 | `benches/` | ngspice decks, one a bench, each printing its figures as `name = value` |
-| `jerstat/` | the INL and DNL extractor and the noise grouping, run after the sweep and noise benches |
-| `scripts/` | gm/ID tables, the array generator and the linearity plot |
-| `signoff/` | the locked limits, the configuration with the benches and the planted fault, and the pending list |
-| `tests/` | pytest cases of known answer in `tests/cases/`, the planted fault in `tests/faults/` |
-| `doc/` | the design review table, the test sequencer's description and notes on each design failure |
+| `jerstat/` | the INL and DNL extractor, the composite INL of the linearity bench and the noise grouping, run after their benches |
+| `scripts/` | gm/ID tables, the array generator, the plots, and the crossings and CPU tables |
+| `signoff/` | the locked limits, the configurations with their benches and planted faults, and the pending list |
+| `crossings/` | the configuration of the crossing corners, outside CI |
+| `tests/` | pytest cases of known answer in `tests/cases/`, the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the crossings, the test sequencer's description and notes on each design failure |

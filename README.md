@@ -21,7 +21,7 @@ The OTA is drawn. `layout/ota.py` builds it with gdstk from plain rectangles of 
 
 ## Results
 
-All figures below come from the full `.ci/run` of commit 7b46de4 in a fresh clone on 8 cores (19.5 minutes of wall time), in which the OTA was the extracted layout and the other five blocks were schematics with estimated wire loads. No figure comes from a model yet.
+All figures below come from the full `.ci/run` of commit 7bc7dd3 in a fresh clone on 8 cores with an empty HOME (18.3 minutes of wall time), in which the OTA was the extracted layout and the other five blocks were schematics with estimated wire loads. No figure comes from a model yet.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -68,24 +68,24 @@ Two faults are planted and must be caught:
 
 ## CPU time
 
-The same CI run took 136.6 CPU minutes of simulation, against the plan's budget of 180 at this stage (240 with every stage built). Each figure is the time that `rusage all` printed at the end of each ngspice run, one thread a run, summed by `scripts/cpu_table.py` over the run folders of both configurations. The layout checks' time is sign-off's own.
+The same CI run took 129.9 CPU minutes of simulation, against the plan's budget of 180 at this stage (240 with every stage built). Each figure is the time that `rusage all` printed at the end of each ngspice run, one thread a run, summed by `scripts/cpu_table.py` over the run folders of both configurations. The layout checks' time is sign-off's own.
 
 | runs of | runs | CPU minutes |
 |---|---|---|
-| sweep, both cells | 4 | 48.7 |
-| linearity | 30 | 43.2 |
-| stability | 4 | 14.9 |
-| cmsweep | 4 | 11.5 |
-| settle | 4 | 9.5 |
-| startup | 4 | 3.3 |
-| noise | 4 | 3.1 |
-| follower (OTA configuration) | 4 | 1.0 |
-| power | 1 | 0.7 |
+| sweep, both cells | 4 | 48.4 |
+| linearity | 30 | 42.6 |
+| stability | 4 | 13.4 |
+| cmsweep | 4 | 9.9 |
+| settle | 4 | 8.5 |
+| startup | 4 | 2.6 |
+| noise | 4 | 2.4 |
+| follower (OTA configuration) | 4 | 0.8 |
+| power | 1 | 0.6 |
 | power under the planted circuit fault | 1 | 0.5 |
 | DRC, LVS and extraction of the OTA | 1 | 0.2 |
-| total | 61 | 136.6 |
+| total | 61 | 129.9 |
 
-On two cores the same run would take a little over an hour. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
+On two cores the same run would take a little over an hour of wall time. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
 
 ## Running it
 

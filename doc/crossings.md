@@ -14,7 +14,7 @@ block by the start-up bench. The sweep runs once at ff, 1.62 V, 125 C for the lo
 | ss_cold_low_rc | ss | 1.62 V | -40 C | low |
 | ff_hot_high_rc | ff | 1.98 V | 125 C | high |
 
-Figures from make crossings at commit 8e2f1b0, the OTA extracted and every other block a schematic. A figure marked missed fails the row's limit there.
+Figures from make crossings on the circuits, layout and benches of commit 41bdf7b (made before two comment-only edits of the settle and power decks and a rewrite of two helpers that leaves the GDS unchanged), with the OTA extracted and every other block a schematic. A figure marked missed fails the row's limit there.
 
 | bench | figure | limit | ff_cold_high_vdd | ff_hot_high_rc | ff_hot_low_vdd | ss_cold_low_rc |
 |---|---|---|---|---|---|---|

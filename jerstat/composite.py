@@ -5,7 +5,7 @@ import re as regex
 import sys
 from pathlib import Path
 
-from jerstat.linearity import CODES, UNITS_TOTAL, Linearity, SweepError, analyse, read_code_table
+from jerstat.linearity import CODES, UNITS_TOTAL, Linearity, SweepError, analyse, read_all_codes, read_code_table
 
 GRID = sorted({0, CODES - 1}
               | {8 + 16 * n for n in range(16)}
@@ -27,14 +27,7 @@ def read_table(path, columns):
 
 def read_taps(path):
     """Tap voltage and supply of all 256 codes."""
-    rows = read_table(path, ("tap", "vdd"))
-    absent = [code for code in range(CODES) if code not in rows]
-    if absent:
-        raise CompositeError(f"{path}: {len(absent)} taps missing, first {absent[0]}")
-    taps = [rows[code]["tap"] for code in range(CODES)]
-    vdd = [rows[code]["vdd"] for code in range(CODES)]
-    if min(vdd) <= 0:
-        raise CompositeError(f"{path}: supply not positive")
+    taps, vdd = read_all_codes(path, "tap", CompositeError, "taps")
     falling = [code for code in range(1, CODES) if taps[code] <= taps[code - 1]]
     if falling:
         raise CompositeError(f"{path}: tap {falling[0]} is not above tap {falling[0] - 1}")

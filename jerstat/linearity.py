@@ -60,17 +60,22 @@ def read_code_table(path, columns, error=SweepError):
     return rows
 
 
-def read_sweep(path):
-    """Return (re, vdd) per code from a file with named columns code, re and vdd."""
-    rows = read_code_table(path, ("re", "vdd"))
+def read_all_codes(path, column, error=SweepError, what="codes"):
+    """The named column and the supply for every one of the 256 codes."""
+    rows = read_code_table(path, (column, "vdd"), error)
     absent = [code for code in range(CODES) if code not in rows]
     if absent:
-        raise SweepError(f"{path}: {len(absent)} codes missing, first {absent[0]}")
-    re = [rows[code]["re"] for code in range(CODES)]
+        raise error(f"{path}: {len(absent)} {what} missing, first {absent[0]}")
+    values = [rows[code][column] for code in range(CODES)]
     vdd = [rows[code]["vdd"] for code in range(CODES)]
     if min(vdd) <= 0:
-        raise SweepError(f"{path}: supply not positive")
-    return re, vdd
+        raise error(f"{path}: supply not positive")
+    return values, vdd
+
+
+def read_sweep(path):
+    """Return (re, vdd) per code from a file with named columns code, re and vdd."""
+    return read_all_codes(path, "re")
 
 
 def analyse(re, vdd):

@@ -85,7 +85,7 @@ The same CI run took 129.9 CPU minutes of simulation, against the plan's budget 
 | DRC, LVS and extraction of the OTA | 1 | 0.2 |
 | total | 61 | 129.9 |
 
-On two cores the same run would take a little over an hour of wall time. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
+A later full `.ci/run` of commit a3bfa37 gave the same figures and took 150.1 CPU minutes by the same count (21.1 minutes of wall time), mostly in longer sweep and linearity runs, so the times vary by about 15% from run to run on this machine. On two cores a run would take a little over an hour of wall time. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
 
 ## Running it
 

@@ -21,7 +21,7 @@ The OTA is drawn. `layout/ota.py` builds it with gdstk from plain rectangles of 
 
 ## Results
 
-All figures below come from the full `.ci/run` of commit 7bc7dd3 in a fresh clone on 8 cores with an empty HOME (18.3 minutes of wall time), in which the OTA was the extracted layout and the other five blocks were schematics with estimated wire loads. No figure comes from a model yet.
+All figures below come from the full `.ci/run` of commit a3bfa37 in a fresh clone on 8 cores with an empty HOME (21.1 minutes of wall time), in which the OTA was the extracted layout and the other five blocks were schematics with estimated wire loads. No figure comes from a model yet.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -68,24 +68,24 @@ Two faults are planted and must be caught:
 
 ## CPU time
 
-The same CI run took 129.9 CPU minutes of simulation, against the plan's budget of 180 at this stage (240 with every stage built). Each figure is the time that `rusage all` printed at the end of each ngspice run, one thread a run, summed by `scripts/cpu_table.py` over the run folders of both configurations. The layout checks' time is sign-off's own.
+The same CI run took 150.1 CPU minutes of simulation, against the plan's budget of 180 at this stage (240 with every stage built). Each figure is the time that `rusage all` printed at the end of each ngspice run, one thread a run, summed by `scripts/cpu_table.py` over the run folders of both configurations. The layout checks' time is sign-off's own.
 
 | runs of | runs | CPU minutes |
 |---|---|---|
-| sweep, both cells | 4 | 48.4 |
-| linearity | 30 | 42.6 |
-| stability | 4 | 13.4 |
-| cmsweep | 4 | 9.9 |
-| settle | 4 | 8.5 |
-| startup | 4 | 2.6 |
-| noise | 4 | 2.4 |
-| follower (OTA configuration) | 4 | 0.8 |
-| power | 1 | 0.6 |
+| sweep, both cells | 4 | 58.4 |
+| linearity | 30 | 50.4 |
+| stability | 4 | 14.6 |
+| cmsweep | 4 | 10.0 |
+| settle | 4 | 9.3 |
+| startup | 4 | 2.9 |
+| noise | 4 | 2.3 |
+| follower (OTA configuration) | 4 | 0.9 |
+| power | 1 | 0.5 |
 | power under the planted circuit fault | 1 | 0.5 |
 | DRC, LVS and extraction of the OTA | 1 | 0.2 |
-| total | 61 | 129.9 |
+| total | 61 | 150.1 |
 
-A later full `.ci/run` of commit a3bfa37 gave the same figures and took 150.1 CPU minutes by the same count (21.1 minutes of wall time), mostly in longer sweep and linearity runs, so the times vary by about 15% from run to run on this machine. On two cores a run would take a little over an hour of wall time. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
+The full run of commit 7bc7dd3 just before gave the same figures in 129.9 CPU minutes by the same count, so the times vary by about 15% from run to run on this machine. On two cores a run would take a little over an hour of wall time. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
 
 ## Running it
 

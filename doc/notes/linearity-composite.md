@@ -59,7 +59,7 @@ The nominal composite was also compared with the sweep bench at tt (`signoff sim
 
 ## Record against the full loop
 
-`make linearity-check` reruns the short loop of every sample up to the largest chosen seed, because `signoff sim` cannot run one chosen sample alone, and adds the full 256-code loop for the three samples with the largest offset step between the two regions. It was run once on the 30 samples of a full CI run, with the OTA extracted and every other block a schematic. The three samples' short loops gave the same figures as in the CI run of commit 7bc7dd3, and each full loop took about 8 CPU minutes.
+`make linearity-check` reruns the short loop of every sample up to the largest chosen seed, because `signoff sim` cannot run one chosen sample alone, and adds the full 256-code loop for the three samples with the largest offset step between the two regions. It was run once on the 30 samples of a full CI run, with the OTA extracted and every other block a schematic. The three samples' short loops gave the same figures as in the CI run of commit a3bfa37, and each full loop took about 8 CPU minutes.
 
 | sample | offset step | composite INL (code) | full-loop INL (code) | largest INL difference (code) |
 |---|---|---|---|---|

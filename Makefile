@@ -5,7 +5,7 @@ CONFIG := signoff/jerstat.toml
 CORNER ?= tt
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all gmid sweep bench linearity-check test pytest layout signoff crossings clean
+.PHONY: all gmid sweep bench seq flow linearity-check test pytest layout signoff crossings clean
 
 all: test
 
@@ -46,6 +46,14 @@ linearity-check:
 # one bench at one corner while designing: make bench BENCH=settle CORNER=ss_hot
 bench:
 	$(SIM) $(BENCH) --corner $(CORNER)
+
+# the sequencer's Icarus benches, and its OpenROAD flow at the slow and fast corners
+# The flow takes NUM_CORES from the environment, else every core.
+seq:
+	$(SIM) seq
+
+flow:
+	$(SIM) flow
 
 pytest:
 	$(PYTHON) -m pytest -q

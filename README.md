@@ -59,12 +59,15 @@ The rest of the macro has not been drawn. Estimated from the unit sizes with a f
 
 CI runs four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), and 30 fixed-seed mismatch samples at tt. `make crossings` runs each block's shortest bench once more at four crossings outside CI. The table is in `doc/crossings.md`, and every row is met there. The first crossing run found the loop at 51 degrees at ss, -40 C with low R and C, which is why the Miller capacitors grew (see `doc/notes/`).
 
-Two faults are planted and must be caught:
+Three faults are planted and must be caught:
 
 | fault | planted in | caught by |
 |---|---|---|
 | the NMOS output replica of the bias block drawn at 0.85 um instead of 8.5 um | `spice/bias.spice` | the power row at tt |
 | the n-pair's drains exchanged | `layout/ota.py` | LVS of the OTA |
+| the sequencer's code bus wired in reverse | `rtl/jerstat_seq.sv` | the seq_bench row |
+
+The test sequencer `jerstat_seq` has its own page, Test sequencer, with its design, benches, timing constraints and figures. Its figures there come from `signoff sim` runs of the `seq` and `flow` benches, not from the full CI run above.
 
 ## CPU time
 
@@ -98,8 +101,10 @@ The full run of commit 7bc7dd3 just before gave the same figures in 129.9 CPU mi
 | `make crossings` | each block's shortest bench at the four crossings, into `doc/crossings.md` |
 | `make linearity-check` | the composite INL against the full 256-code loop for the three samples with the largest offset step, after a 30-sample run |
 | `make gmid` | gm/ID tables of the four device types at every corner, into `build/gmid` |
+| `make seq` | the sequencer's Icarus bench and reset test |
+| `make flow` | the sequencer through the stock OpenROAD flow at the slow and fast corners (`NUM_CORES=2 make flow` on a shared machine) |
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pytest, matplotlib and gdstk, and the sign-off command `signoff`, which runs Magic, netgen and KLayout for the layout checks. `signoff run` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Until the parts listed in `signoff/pending` are built and met, a clean run ends with SIGNOFF OPEN. `scripts/plot_layout.py` needs the klayout Python module (`$PYTHON_EXE` has it) and is not run in CI.
+The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pytest, matplotlib and gdstk, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which runs Magic, netgen and KLayout for the layout checks. `signoff run` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Until the parts listed in `signoff/pending` are built and met, a clean run ends with SIGNOFF OPEN. `scripts/plot_layout.py` needs the klayout Python module (`$PYTHON_EXE` has it) and is not run in CI.
 
 ## Layout of the repository
 
@@ -107,8 +112,10 @@ The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 |---|---|
 | `spice/` | the six blocks and the top level `jerstat` |
 | `layout/` | the OTA's layout script |
-| `benches/` | ngspice decks, one a bench, each printing its figures as `name = value` |
-| `jerstat/` | the INL and DNL extractor, the composite INL of the linearity bench and the noise grouping, run after their benches |
+| `rtl/` | the test sequencer in SystemVerilog |
+| `flow/` | the sequencer's flow settings and timing constraints |
+| `benches/` | ngspice decks, one a bench, each printing its figures as `name = value`, and the sequencer's Icarus benches |
+| `jerstat/` | the INL and DNL extractor, the composite INL of the linearity bench and the noise grouping, run after their benches, and the runners of the sequencer's benches and flow |
 | `scripts/` | gm/ID tables, the array generator, the plots, and the crossings and CPU tables |
 | `signoff/` | the locked limits, the configurations with their benches and planted faults, and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI |

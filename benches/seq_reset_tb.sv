@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Reset test of jerstat_seq: no unknown output bit once reset or test_en low has cleared the count
+// Reset test of jerstat_seq, counting unknown output bits after each clear
 
 module seq_reset_tb;
 

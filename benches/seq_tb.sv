@@ -90,7 +90,7 @@ module seq_tb;
         #(STROBE_PERIOD / 2) strobe = 1'b0;
     endtask
 
-    // the table itself: monotonic, steps of at most 30 LSB, every bit pair in both orders
+    // the table itself, monotonic with steps of at most 30 LSB and every bit pair in both orders
     task automatic check_table;
         for (int k = 1; k < 16; k++) begin
             checks = checks + 1;

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -79,6 +80,8 @@ def main(argv=None):
     except (SeqError, OSError) as error:
         print(f"seq: {error}", file=sys.stderr)
         return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"seq: {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", file=sys.stderr)
     for figure, value in figures:
         print(f"{figure} = {value}")
     return 0

@@ -9,6 +9,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+COMMAND = re.compile(r"^[\w.-]+: ([0-9.]+) CPU seconds\b", re.MULTILINE)
 LAYOUT_CHECKS = ("drc", "lvs", "pex")
 
 
@@ -24,16 +25,28 @@ def run_seconds(log):
     return float(times[-1])
 
 
+def command_seconds(log):
+    """The CPU time that a command bench printed for itself and its children."""
+    times = COMMAND.findall(log.read_text(errors="replace"))
+    if not times:
+        raise CpuError(f"{log}: no 'NAME: N CPU seconds' line (the command must print its own time)")
+    return float(times[-1])
+
+
 def bench_times(out):
     """{(group, bench): [seconds of each run]} under one signoff run folder, faults included."""
     out = Path(out)
     if not (out / "report.json").is_file():
         raise CpuError(f"{out}: no report.json, so not a finished signoff run")
     found = defaultdict(list)
-    for log in sorted(out.rglob("spec/*/*/run.log")):
-        bench = log.parent.parent.name
-        group = "fault " + log.relative_to(out).parts[1] if log.relative_to(out).parts[0] == "faults" else "sign-off"
-        found[(group, bench)].append(run_seconds(log))
+    logs = list(out.rglob("spec/*/*/run.log")) + list(out.rglob("spec/*/*/command.log"))
+    for folder in sorted({log.parent for log in logs}):
+        bench = folder.parent.name
+        group = "fault " + folder.relative_to(out).parts[1] if folder.relative_to(out).parts[0] == "faults" else "sign-off"
+        if (folder / "run.log").is_file():
+            found[(group, bench)].append(run_seconds(folder / "run.log"))
+        else:
+            found[(group, bench)].append(command_seconds(folder / "command.log"))
     if not found:
         raise CpuError(f"{out}: no bench runs")
     return found

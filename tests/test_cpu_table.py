@@ -20,7 +20,8 @@ def test_known_sums(capsys):
     assert "| jerstat: sweep | 2 | 3.0 |" in lines
     assert "| jerstat: power (fault slip) | 1 | 0.5 |" in lines
     assert "| jerstat: DRC, LVS and extraction | 1 | 0.2 |" in lines
-    assert lines[-1] == "| total | 4 | 3.7 |"
+    assert "| jerstat: flow | 1 | 1.5 |" in lines
+    assert lines[-1] == "| total | 5 | 5.2 |"
 
 
 def test_run_without_time_fails(tmp_path):
@@ -34,3 +35,11 @@ def test_run_without_time_fails(tmp_path):
 
 def test_unfinished_run_fails(tmp_path):
     assert cpu_table.main([str(tmp_path)]) == 1
+
+
+def test_command_without_time_fails(tmp_path):
+    copy = tmp_path / "jerstat"
+    shutil.copytree(CASE, copy)
+    (copy / "spec" / "flow" / "tt" / "command.log").write_text("drc_violations = 0\n")
+    with pytest.raises(cpu_table.CpuError):
+        cpu_table.bench_times(copy)

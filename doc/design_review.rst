@@ -36,7 +36,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The test-mode match alone cannot see an error shared by tp and RE. A string end resistor two units short moves code 0 by 1.8 LSB while the match stays near 0.1 LSB.
      - serious
      - The transfer row runs at every corner as well as at tt alone, and the test-mode bench also prints tp against VDD (29 + k)/313.
-     - ``sweep`` (rows ``transfer`` and ``transfer_tt``); ``testmode`` (*later*)
+     - ``sweep`` (rows ``transfer`` and ``transfer_tt``); ``testmode`` prints tp against VDD (29 + k)/313 as the project's row ``testmode_transfer``
    * - 6
      - In test mode the tester's 100 Mohm and 30 pF on tp sit inside the loop and cost 7 to 10 degrees, which a bench with tp open never sees.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - Sixteen strobes of +17 wrap 255 to 16, a 239 LSB step in a 20 us slot, and multiples of 17 have equal nibbles, so a swap of select bits i and i+4 passes.
      - moderate
      - A 4-bit count that stops at 15 and codes that differ in every pair of bits (see case 13), tp sampled before each strobe, 50 us after entering test mode.
-     - ``seq`` checks every code and the stop at 15, and every swap of two code bits fails it. ``testmode`` (*later*)
+     - ``seq`` checks every code and the stop at 15, and every swap of two code bits fails it. ``testmode`` samples tp 50 us after entry and before each of 15 strobes, at every corner
    * - 12
      - On two cores, 70 CPU minutes of CI is 35 minutes, over the 30-minute aim.
      - moderate
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The codes 16 k + bitrev(k) are bit palindromes (b7 = b0, b6 = b1, b5 = b2, b4 = b3). A code bus wired in reverse, or a bridge between code3 and code4, passes every test-mode reading, while in normal use code 1 would select tap 128.
      - serious
      - The low nibble is k where k has even parity and the complement of k where it has odd parity: 0, 30, 45, 51, 75, 85, 102, 120, 135, 153, 170, 180, 204, 210, 225, 255. Every pair of select bits then differs in both directions, and no step exceeds 30 LSB.
-     - ``seq`` checks the 16 codes, and the planted reversed bus fails ``seq_bench``. ``testmode`` (*later*)
+     - ``seq`` checks the 16 codes, and the planted reversed bus fails ``seq_bench``. ``testmode`` reads all 16 codes on tp at every corner
    * - 14
      - At ff_hot (1.98 V, 125 C) the low-Vt output PMOS idles with only 0.12 V to 0.14 V of gate drive, so the folded source and PMOS cascode above gate_p sit in triode. The loop gain falls to 28 to 58 dB and RE moves 14.4 mV between the cells.
      - serious
@@ -113,7 +113,7 @@ After the first stage the plan changed in its test codes, its output stage as bu
      - A reversed code bus in the sequencer. If the normal-mode half of the test-mode bench also runs through the sequencer, RE and tp see the same wrong code and the match stays near zero.
      - moderate
      - The logic fault aims at ``seq_bench``, and the normal-mode half of ``testmode`` drives the code pins from the bench.
-     - ``seq`` with the planted reversed bus, ``testmode`` at every corner (*later*)
+     - ``seq`` with the planted reversed bus, ``testmode`` at every corner, whose normal-mode half drives the code pins from the bench
    * - B4
      - The OTA's analog configuration had no locked limits of its own, so its DRC, LVS and follower row could not be signed off.
      - moderate

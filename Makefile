@@ -5,7 +5,7 @@ CONFIG := signoff/jerstat.toml
 CORNER ?= tt
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all gmid sweep bench linearity-check test pytest layout signoff crossings clean
+.PHONY: all gmid sweep bench linearity-check test pytest layout signoff crossings plots clean
 
 all: test
 
@@ -69,6 +69,40 @@ crossings: layout
 	$(PYTHON) scripts/crossings_table.py build/crossings/benches build/crossings/sweep \
 		--run "make crossings at commit $$(git rev-parse --short HEAD), the OTA extracted and every other block a schematic" \
 		> doc/crossings.md
+
+# the datasheet's curves, outside CI: each plot bench at its corner into build/plots/BENCH/CORNER,
+# then the PNGs in doc/ and the figures behind them in build/plots/summary.txt.
+# A run is redone only when its deck or the circuit changes. make -j2 plots runs two at once.
+PLOTS := build/plots
+PLOT_SIM := signoff sim plots/plots.toml
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+STEP_CORNER ?= ss_hot
+LOOP_CORNER ?= ss_cold
+NOISE_CORNERS ?= tt ff_hot
+PLOT_RUNS := sweep/tt step/$(STEP_CORNER) loop_gain/$(LOOP_CORNER) electrode/tt $(NOISE_CORNERS:%=noise_density/%)
+CIRCUIT := $(wildcard spice/*.spice) layout/ota.py signoff/jerstat.toml plots/plots.toml
+deck_of = $(if $(filter sweep,$(1)),benches/sweep.sp,plots/$(1).sp)
+
+plots: $(PLOT_RUNS:%=$(PLOTS)/%/done) doc/ota_layout.png
+	$(PYTHON) -m jerstat.linearity $(PLOTS)/sweep/tt/spec/sweep/tt/sweep.txt --table $(PLOTS)/linearity_tt.csv
+	$(PYTHON) scripts/plot_linearity.py $(PLOTS)/linearity_tt.csv doc/linearity_tt.png
+	$(PYTHON) scripts/plot_datasheet.py --sweep $(PLOTS)/sweep/tt --step $(PLOTS)/step/$(STEP_CORNER) \
+		--loop-gain $(PLOTS)/loop_gain/$(LOOP_CORNER) --electrode $(PLOTS)/electrode/tt \
+		--noise $(NOISE_CORNERS:%=$(PLOTS)/noise_density/%) --doc doc --summary $(PLOTS)/summary.txt \
+		--run "make plots at commit $$(git rev-parse --short HEAD)"
+	@cat $(PLOTS)/summary.txt
+
+# signoff sim empties its --out folder first, so the stamp is written after it
+.SECONDEXPANSION:
+$(PLOTS)/%/done: $$(call deck_of,$$(firstword $$(subst /, ,$$*))) $(CIRCUIT) | build/gds/ota.gds
+	$(PLOT_SIM) $(firstword $(subst /, ,$*)) --corner $(lastword $(subst /, ,$*)) --samples 0 --out $(PLOTS)/$*
+	touch $@
+
+build/gds/ota.gds: layout/ota.py
+	$(PYTHON) layout/ota.py
+
+doc/ota_layout.png: layout/ota.py scripts/plot_layout.py | build/gds/ota.gds
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/ota.gds $@
 
 # the tests that CI runs
 test: pytest signoff

@@ -1,0 +1,85 @@
+jerstat RE noise density against frequency at code 128, 5 Mohm cell
+
+.include spice/jerstat.spice
+
+xdut vdd vss code0 code1 code2 code3 code4 code5 code6 code7 test_en ibias ce re tp jerstat
+
+* supply and bias
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+ibias vdd ibias 1u
+rbias vdd ibias 1g
+
+* cell
+rsolution ce re 54
+cline re vss 85f
+cdouble re we 432p
+rcharge re we 5meg
+vwe we 0 {vdd/2} ac 1
+
+* tester on tp
+rtester tp vss 100meg
+ctester tp vss 30p
+
+* code pins through 1 kohm, bits decoded from the swept code
+vcode code 0 0
+bbit0 drive0 0 v = v(vdd) * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bbit1 drive1 0 v = v(vdd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bbit2 drive2 0 v = v(vdd) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bbit3 drive3 0 v = v(vdd) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bbit4 drive4 0 v = v(vdd) * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bbit5 drive5 0 v = v(vdd) * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+bbit6 drive6 0 v = v(vdd) * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+bbit7 drive7 0 v = v(vdd) * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
+rpin0 drive0 code0 1k
+rpin1 drive1 code1 1k
+rpin2 drive2 code2 1k
+rpin3 drive3 code3 1k
+rpin4 drive4 code4 1k
+rpin5 drive5 code5 1k
+rpin6 drive6 code6 1k
+rpin7 drive7 code7 1k
+rtest test_en vss 1k
+
+* KLU breaks .noise
+.option sparse
+
+.control
+set num_threads=1
+
+* The operating point comes from the DC solver. Its stepping once settled on an
+* unstable state of the class-AB loop with both output devices on, so the same
+* operating point, from the same start, is checked first. ngspice's transient
+* operating point hung at the cold corners (see the note on transient operating
+* points).
+let regulation_mv = 0
+alter vcode dc = 128
+op
+let regulation_mv = abs(v(re) - v(xdut.vdac)) * 1000
+
+reset
+alter vcode dc = 128
+noise v(re) vwe lin 1 1k 1k 1
+setplot noise1
+let density = onoise_spectrum * 1e9
+
+* no noise figure from an operating point that is not the regulated one
+if regulation_mv > 10
+  echo "unregulated operating point: $&regulation_mv mV"
+else
+  echo "vn_1k_nv = $&density"
+  print all > noise_at_1k.txt
+
+  * spectrum, from the same reset state
+  reset
+  alter vcode dc = 128
+  noise v(re) vwe dec 10 1 1meg
+  setplot noise2
+  set wr_vecnames
+  set wr_singlescale
+  wrdata noise_density.txt onoise_spectrum
+end
+rusage all
+.endc
+
+.end

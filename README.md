@@ -96,6 +96,7 @@ The full run of commit 7bc7dd3 just before gave the same figures in 129.9 CPU mi
 | `make bench BENCH=settle CORNER=ss_hot` | one bench at one corner while designing |
 | `make layout` | the OTA's GDS, into `build/gds/ota.gds` |
 | `make crossings` | each block's shortest bench at the four crossings, into `doc/crossings.md` |
+| `make -j2 plots` | the datasheet's curves in `doc/` from the plot benches and the sweep, outside CI, with the figures behind them in `build/plots/summary.txt`. A run is redone only when its deck or the circuit changes |
 | `make linearity-check` | the composite INL against the full 256-code loop for the three samples with the largest offset step, after a 30-sample run |
 | `make gmid` | gm/ID tables of the four device types at every corner, into `build/gmid` |
 
@@ -112,5 +113,6 @@ The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 | `scripts/` | gm/ID tables, the array generator, the plots, and the crossings and CPU tables |
 | `signoff/` | the locked limits, the configurations with their benches and planted faults, and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI |
+| `plots/` | the plot benches and their configuration, outside CI |
 | `tests/` | pytest cases of known answer in `tests/cases/`, the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the crossings, the test sequencer's description and notes on each design failure |

@@ -24,6 +24,8 @@ DPI = 90
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 CIRCUIT = re.compile(r"^Circuit: \* run at (.+)$", re.MULTILINE)
+EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic$", re.MULTILINE)
+SCHEMATIC = re.compile(r"^\* (\w+)$", re.MULTILINE)
 
 CELL_NAMES = {"5000000": "5 Mohm cell", "6000": "6 kohm cell"}
 LOOP_CELLS = {"1": "5 Mohm cell", "2": "6 kohm cell", "3": "dummy electrode, test mode"}
@@ -52,6 +54,8 @@ class Run:
     conditions: str
     figures: dict
     log: str
+    extracted: tuple
+    schematics: tuple
 
     @property
     def command(self):
@@ -106,7 +110,15 @@ def find_run(out, bench):
     post = folder / "post.log"
     if post.is_file():
         figures.update(read_figures(post.read_text(errors="replace")))
-    return Run(out, bench, folder.name, folder, conditions_of(log), figures, log)
+
+    # signoff heads each cell in the run's netlist with its name and, if drawn, "extracted by Magic"
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise DatasheetError(f"{folder}: no cells.spice, so the netlist is not known")
+    cards = netlist.read_text(errors="replace")
+    extracted = tuple(sorted(EXTRACTED.findall(cards)))
+    schematics = tuple(sorted(set(SCHEMATIC.findall(cards)) - set(extracted)))
+    return Run(out, bench, folder.name, folder, conditions_of(log), figures, log, extracted, schematics)
 
 
 def read_columns(path, names):
@@ -545,6 +557,21 @@ def section(title, picture, runs, lines):
     return "\n".join(text)
 
 
+def netlist_note(runs):
+    kinds = {(run.extracted, run.schematics) for run in runs}
+    if len(kinds) == 1:
+        extracted, schematics = kinds.pop()
+        if extracted == ("ota",):
+            return ("Every run simulates the whole macro at transistor level in ngspice, with the OTA extracted "
+                    f"from its layout (capacitance only) and every other block as a schematic "
+                    f"({', '.join(schematics)}).")
+    lines = ["The runs simulate different netlists:"]
+    for run in runs:
+        lines.append(f"  {run.folder}: extracted {', '.join(run.extracted) or 'none'}, "
+                     f"schematics {', '.join(run.schematics) or 'none'}")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweep", help="--out folder of the sweep bench")
@@ -604,9 +631,9 @@ def main(argv=None):
 
     if args.summary:
         heading = "jerstat datasheet figures" + (f", from {args.run}" if args.run else "")
-        note = ("Every run simulates the whole macro at transistor level in ngspice, with the OTA extracted "
-                "from its layout (capacitance only) and the other five blocks as schematics.")
-        Path(args.summary).write_text("\n\n".join([heading, note, *sections]) + "\n")
+        runs = [run for run in (transfer and transfer.run, step and step.run, loop and loop.run,
+                                electrode and electrode.run, *(noise.run for noise in noises)) if run]
+        Path(args.summary).write_text("\n\n".join([heading, netlist_note(runs), *sections]) + "\n")
     return 0
 
 

@@ -83,7 +83,7 @@ def test_every_plot_and_the_summary(tmp_path, capsys):
     assert "smallest phase margin 65.5 deg at code 128 into the 5 Mohm cell" in text
     assert "signoff sim plots/plots.toml electrode --corner tt --samples 0" in text
     assert "RE noise at 1 kHz 141.4 nV/rtHz" in text
-    assert "OTA extracted from its layout (capacitance only) and the other five blocks as schematics" in text
+    assert "OTA extracted from its layout (capacitance only) and every other block as a schematic (string256)" in text
 
 
 @pytest.mark.parametrize("option, case", [

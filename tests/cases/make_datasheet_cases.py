@@ -13,6 +13,14 @@ TAU_US = 2.0
 LOOP_GAIN = 1e4
 FIRST_POLE = 10.0
 SECOND_POLE = 200e3
+NETLIST = """* The cells of bench {bench}
+* ota, extracted by Magic
+.subckt ota vdd vss
+.ends ota
+* string256
+.subckt string256 vdd vss
+.ends string256
+"""
 
 
 def run_folder(out, bench, corner, figures, conditions, post=None):
@@ -22,6 +30,7 @@ def run_folder(out, bench, corner, figures, conditions, post=None):
     lines += [f"{name} = {value}" for name, value in figures.items()]
     lines.append("Total elapsed time (seconds) = 1.000")
     (folder / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / "cells.spice").write_text(NETLIST.format(bench=bench))
     if post:
         (folder / "post.log").write_text("\n".join(f"{name} = {value}" for name, value in post.items()) + "\n")
     return folder

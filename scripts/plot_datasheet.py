@@ -434,10 +434,13 @@ def read_noise(out):
 
 def draw_noise(noises, picture):
     figure, axis = plt.subplots(figsize=SIZE_INCHES)
-    for noise in noises:
+    ranks = sorted(range(len(noises)), key=lambda index: noises[index].at_1k_nv)
+    for index, noise in enumerate(noises):
         line, = axis.loglog(noise.frequency, noise.density_nv, lw=0.9, label=noise.run.conditions)
         axis.plot([1000], [noise.at_1k_nv], "o", ms=4, color=line.get_color())
-        axis.annotate(f"{noise.at_1k_nv:.0f} nV/rtHz", (1000, noise.at_1k_nv), xytext=(6, 4),
+        rank = ranks.index(index)
+        axis.annotate(f"{noise.at_1k_nv:.0f} nV/rtHz", (1000, noise.at_1k_nv),
+                      xytext=(6, -12 if rank == 0 else 4 + 10 * (rank - 1)),
                       textcoords="offset points", fontsize=8, color=line.get_color())
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("RE noise (nV/rtHz)")

@@ -5,7 +5,7 @@ CONFIG := signoff/jerstat.toml
 CORNER ?= tt
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all gmid sweep bench linearity-check test pytest layout signoff crossings clean
+.PHONY: all gmid sweep bench linearity-check model-inl test pytest layout signoff crossings clean
 
 all: test
 
@@ -42,6 +42,12 @@ linearity-check:
 			> $(CHECK_OUT)/sample_$$seed.txt || exit 1; \
 		echo "sample $$seed ($$run)"; cat $(CHECK_OUT)/sample_$$seed.txt; \
 	done
+
+# INL of the Verilog-A model over mismatch draws of the string units and both pair offsets, outside CI
+DRAWS ?= 1000
+SEED ?= 1
+model-inl:
+	$(PYTHON) -m jerstat.model_inl --draws $(DRAWS) --seed $(SEED) --jobs 2 --out build/model_inl
 
 # one bench at one corner while designing: make bench BENCH=settle CORNER=ss_hot
 bench:

@@ -9,6 +9,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+COMMAND_CPU = re.compile(r"^cpu_total_s = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 LAYOUT_CHECKS = ("drc", "lvs", "pex")
 
 
@@ -24,16 +25,25 @@ def run_seconds(log):
     return float(times[-1])
 
 
+def command_seconds(log):
+    """CPU time of a command bench's ngspice runs, which the command sums and prints."""
+    times = COMMAND_CPU.findall(log.read_text(errors="replace"))
+    if not times:
+        raise CpuError(f"{log}: no 'cpu_total_s' line (the command failed or prints no CPU time)")
+    return float(times[-1])
+
+
 def bench_times(out):
     """{(group, bench): [seconds of each run]} under one signoff run folder, faults included."""
     out = Path(out)
     if not (out / "report.json").is_file():
         raise CpuError(f"{out}: no report.json, so not a finished signoff run")
     found = defaultdict(list)
-    for log in sorted(out.rglob("spec/*/*/run.log")):
-        bench = log.parent.parent.name
-        group = "fault " + log.relative_to(out).parts[1] if log.relative_to(out).parts[0] == "faults" else "sign-off"
-        found[(group, bench)].append(run_seconds(log))
+    for pattern, reader in (("spec/*/*/run.log", run_seconds), ("spec/*/*/command.log", command_seconds)):
+        for log in sorted(out.rglob(pattern)):
+            bench = log.parent.parent.name
+            group = "fault " + log.relative_to(out).parts[1] if log.relative_to(out).parts[0] == "faults" else "sign-off"
+            found[(group, bench)].append(reader(log))
     if not found:
         raise CpuError(f"{out}: no bench runs")
     return found

@@ -34,3 +34,17 @@ def test_run_without_time_fails(tmp_path):
 
 def test_unfinished_run_fails(tmp_path):
     assert cpu_table.main([str(tmp_path)]) == 1
+
+
+def test_command_bench_time_is_its_printed_sum(tmp_path, capsys):
+    copy = tmp_path / "jerstat"
+    shutil.copytree(CASE, copy)
+    run = copy / "spec" / "model_fit" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("transfer_error_max_lsb = 0.0150\ncpu_total_s = 90.00\n")
+    assert cpu_table.main([str(copy)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "| jerstat: model_fit | 1 | 1.5 |" in lines
+    assert lines[-1] == "| total | 5 | 5.2 |"
+    (run / "command.log").write_text("model_fit: string run: no figure tap_low\n")
+    assert cpu_table.main([str(copy)]) == 1

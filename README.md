@@ -59,12 +59,57 @@ The rest of the macro has not been drawn. Estimated from the unit sizes with a f
 
 CI runs four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), and 30 fixed-seed mismatch samples at tt. `make crossings` runs each block's shortest bench once more at four crossings outside CI. The table is in `doc/crossings.md`, and every row is met there. The first crossing run found the loop at 51 degrees at ss, -40 C with low R and C, which is why the Miller capacitors grew (see `doc/notes/`).
 
-Two faults are planted and must be caught:
+Three faults are planted and must be caught:
 
 | fault | planted in | caught by |
 |---|---|---|
 | the NMOS output replica of the bias block drawn at 0.85 um instead of 8.5 um | `spice/bias.spice` | the power row at tt |
+| the string's bottom end two units short, 27 units below tap 0 instead of 29 | `spice/string256.spice` | the model's transfer row, through the fitted n_low |
 | the n-pair's drains exchanged | `layout/ota.py` | LVS of the OTA |
+
+## Verilog-A model
+
+`model/jerstat.va` models the whole macro with the ports of `jerstat`, and OpenVAF compiles it for ngspice. Each code pin is a smooth step at VDD/2, and the tap is VDD (n_low + k)/n_total. The OTA adds an offset that moves from the p-pair's value to the n-pair's as the n-pair takes its share of the input gm,
+
+    share_n = on_n (1 - (1 - share_mid) on_p),   offset = vos_p + share_n (vos_n - vos_p)
+
+where on_n and on_p are tanh steps of the common mode at n_on above vss and p_off below vdd. The first stage is a transconductor with a tanh current limit into a capacitor with a leak, which gives the DC gain, one pole at f_unity and the slew rate. The output stage drives CE with separate source and sink current limits. In test mode fb comes from the dummy node, the OTA output drives the dummy electrode through the drive switch, and the dummy node reaches tp through the pin switch. Outside test mode tp is left at high impedance. OpenVAF is continuous-time only, so the model uses none of cross, timer, transition, idtmod or absdelay.
+
+The parameters are fitted at each corner by `python3 -m jerstat.model_fit`, which runs three block benches through the corner's netlist:
+
+| parameter | from | tt |
+|---|---|---|
+| n_low, n_total | string, tree and code buffer at codes 0 and 255 | 29.0013, 313.0026 |
+| vos_p, vos_n | OTA and bias as a follower in the 5 Mohm cell, RE - input at codes 0 and 255, split by the fitted share at each | -0.101 mV, -0.039 mV |
+| n_on, n_width, p_off, p_width, share_mid | the n-pair's share of both pairs' currents over a ramp from code 0 to code 255, least-squares fit | 0.502 V, 91.7 mV, 0.450 V, 95.3 mV, 0.467 |
+| slew_rate | 10% to 90% of a full-scale step in the same run, the slower edge | 0.124 V/us |
+| i_source, i_sink | the same run with CE loaded by 10 ohm to VDD/2 | 58.9 mA, 24.0 mA |
+| gain, f_unity | loop gain of the follower at code 128 by a Tian probe, from 1 mHz | 96.0 dB, 136 kHz |
+
+The defaults in the source are these tt values. The test mux keeps its design values, and the per-code `tap_error_K` parameters (in string units, written by `scripts/gen_tap_error.py`) are zero unless a mismatch draw sets them. The DC operating point of the follower can land on the unstable class-AB state, so the loop-gain run checks that the input and output agree within 10 mV and the fit fails otherwise.
+
+Two command benches judge the model. `model_fit` fits and then steps the model through all 256 codes into the 5 Mohm cell with the sweep bench's stimulus, and prints its transfer_error_max_lsb against VDD (29 + k)/313. That figure is the project's row model_transfer (at most 1 LSB), so a circuit fault that moves a parameter fails a short bench. `model` also runs the transistor sweep into the same cell and prints error_max_mv, the largest difference in RE between model and transistors over the codes (locked row model_agreement, at most 2 mV).
+
+| corner | model transfer error | model against transistors | CPU, model_fit | CPU, model |
+|---|---|---|---|---|
+| tt | 0.015 LSB | 0.031 mV | 13 s | 442 s |
+| ss_cold | 0.012 LSB | 0.022 mV | 14 s | 473 s |
+| ss_hot | 0.071 LSB | 0.376 mV | 13 s | 409 s |
+| ff_hot | 0.066 LSB | 0.220 mV | 13 s | 470 s |
+
+These come from `signoff sim` runs of each bench on this commit, the OTA extracted and the other blocks schematics. CPU is the sum of `rusage all` over the bench's ngspice runs, which the command prints as cpu_total_s and `scripts/cpu_table.py` reads. OpenVAF adds about 2.5 s a run. With the string fault planted in a copy, model_fit read n_low = 27.00 and n_total = 311.00 at tt and printed 1.84 LSB, and the row failed at all four corners (1.83 to 1.89 LSB).
+
+At ss_hot the transistors' transfer bows by about 0.07 LSB between the end codes (-0.07 LSB at code 0, -0.14 LSB at code 133), while the model, fitted at the end codes, stays near -0.065 LSB, so the largest difference lies at mid-scale. We have not yet separated the string's part of that bow from the OTA's.
+
+`make model-inl` runs the model over 1,000 mismatch draws (seed 1) at tt. Each draw gives each of the 313 string units its own error with a sigma of 2.06 %um over the square root of the unit's drawn area (1.04% for 1.41 um by 2.8 um), and turns the taps into the model's tap_error parameters. Each pair's offset is drawn around its nominal value with the sigma from the linearity bench's 30 samples (1.85 mV for the p-pair, 1.32 mV for the n-pair). One instance a draw sweeps all codes in DC, and RE gives the endpoint-fit INL.
+
+| draws | mean | sigma | 99th percentile | worst | over 1 LSB | CPU |
+|---|---|---|---|---|---|---|
+| string and offsets | 0.164 LSB | 0.057 LSB | 0.317 LSB | 0.431 LSB | 0 | 5.3 s |
+| offsets alone (`--matching 0`) | 0.069 LSB | 0.050 LSB | 0.209 LSB | 0.271 LSB | 0 | 5.5 s |
+| unit sigma 1.33%, with the head's 6.3 %um (`--matching 2.64`) | 0.199 LSB | 0.066 LSB | 0.385 LSB | 0.504 LSB | 0 | 5.4 s |
+
+Note that the model's offset moves only through the blend of the two pairs' values. In the transistors' mismatch samples the offset also drifts along the range (see the note on the composite INL), and the worst of the 30 samples, 0.52 LSB, lies above the model's worst of 1,000 draws. The model's figure is therefore a lower bound on the OTA's share of the INL, not a replacement for the linearity bench.
 
 ## CPU time
 
@@ -85,6 +130,8 @@ The same CI run took 150.1 CPU minutes of simulation, against the plan's budget 
 | DRC, LVS and extraction of the OTA | 1 | 0.2 |
 | total | 61 | 150.1 |
 
+The two model benches and the string fault add about 32 CPU minutes to this (four corners of about 13 s for model_fit, 7.5 minutes for model and 13 s for the fault), which is not in the table above because that run predates them.
+
 The full run of commit 7bc7dd3 just before gave the same figures in 129.9 CPU minutes by the same count, so the times vary by about 15% from run to run on this machine. On two cores a run would take a little over an hour of wall time. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
 
 ## Running it
@@ -98,8 +145,9 @@ The full run of commit 7bc7dd3 just before gave the same figures in 129.9 CPU mi
 | `make crossings` | each block's shortest bench at the four crossings, into `doc/crossings.md` |
 | `make linearity-check` | the composite INL against the full 256-code loop for the three samples with the largest offset step, after a 30-sample run |
 | `make gmid` | gm/ID tables of the four device types at every corner, into `build/gmid` |
+| `make model-inl` | endpoint-fit INL of the Verilog-A model over 1,000 mismatch draws of the string and both offsets |
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pytest, matplotlib and gdstk, and the sign-off command `signoff`, which runs Magic, netgen and KLayout for the layout checks. `signoff run` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Until the parts listed in `signoff/pending` are built and met, a clean run ends with SIGNOFF OPEN. `scripts/plot_layout.py` needs the klayout Python module (`$PYTHON_EXE` has it) and is not run in CI.
+The project needs ngspice 45, OpenVAF for the model, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pytest, matplotlib and gdstk, and the sign-off command `signoff`, which runs Magic, netgen and KLayout for the layout checks. `signoff run` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Until the parts listed in `signoff/pending` are built and met, a clean run ends with SIGNOFF OPEN. `scripts/plot_layout.py` needs the klayout Python module (`$PYTHON_EXE` has it) and is not run in CI.
 
 ## Layout of the repository
 
@@ -107,9 +155,10 @@ The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 |---|---|
 | `spice/` | the six blocks and the top level `jerstat` |
 | `layout/` | the OTA's layout script |
+| `model/` | the Verilog-A model of the macro and its generated per-code string error |
 | `benches/` | ngspice decks, one a bench, each printing its figures as `name = value` |
-| `jerstat/` | the INL and DNL extractor, the composite INL of the linearity bench and the noise grouping, run after their benches |
-| `scripts/` | gm/ID tables, the array generator, the plots, and the crossings and CPU tables |
+| `jerstat/` | the INL and DNL extractor, the composite INL of the linearity bench, the noise grouping, and the model's fit and mismatch draws |
+| `scripts/` | gm/ID tables, the array and tap-error generators, the plots, and the crossings and CPU tables |
 | `signoff/` | the locked limits, the configurations with their benches and planted faults, and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI |
 | `tests/` | pytest cases of known answer in `tests/cases/`, the planted faults in `tests/faults/` |

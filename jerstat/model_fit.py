@@ -1,8 +1,8 @@
 """Fit the jerstat Verilog-A model from block runs at one corner, and sweep it against the ideal or the transistors."""
 
 import argparse
-import resource
 import math
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, fields

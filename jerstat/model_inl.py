@@ -20,8 +20,11 @@ CODES = 256
 UNITS = 313
 UNITS_BELOW = 29
 
-# res_high_po body matching, %um
+# res_high_po matching: body in %um over sqrt(W L), head in %um over W
 MATCHING_PCT_UM = 2.06
+HEAD_MATCHING_PCT_UM = 6.3
+SHEET_OHM = 325.0
+HEAD_OHM_UM = 346.0
 # offset sigma of each pair region over the 30 mismatch samples at tt
 SIGMA_VOS_P = 1.85e-3
 SIGMA_VOS_N = 1.32e-3
@@ -38,13 +41,17 @@ class DrawError(Exception):
     pass
 
 
-def unit_sigma(string_text, matching_pct_um=MATCHING_PCT_UM):
-    """Relative sigma of one string unit from its drawn width and length."""
+def unit_sigma(string_text, matching_pct_um=MATCHING_PCT_UM, head_pct_um=HEAD_MATCHING_PCT_UM):
+    """Relative sigma of one string unit, body and head terms weighted by their share of its resistance."""
     sizes = UNIT_LINE.findall(string_text)
     if len(sizes) != 1:
         raise DrawError(f"expected one res_high_po unit in the string, found {len(sizes)}")
     width, length = (float(value) for value in sizes[0])
-    return matching_pct_um / 100 / math.sqrt(width * length)
+    body = SHEET_OHM * length / width
+    head = HEAD_OHM_UM / width
+    body_sigma = matching_pct_um / 100 / math.sqrt(width * length) * body / (body + head)
+    head_sigma = head_pct_um / 100 / width * head / (body + head)
+    return math.hypot(body_sigma, head_sigma)
 
 
 def model_defaults(source_text):
@@ -156,7 +163,9 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
     parser.add_argument("--matching", type=float, default=MATCHING_PCT_UM,
-                        help="res_high_po matching constant in %%um")
+                        help="res_high_po body matching constant in %%um")
+    parser.add_argument("--head-matching", type=float, default=HEAD_MATCHING_PCT_UM,
+                        help="res_high_po head matching constant in %%um, 0 to leave it out")
     parser.add_argument("--out", default="build/model_inl")
     args = parser.parse_args(argv)
     try:
@@ -169,7 +178,7 @@ def main(argv=None):
         if compiled.returncode != 0:
             raise DrawError(f"openvaf failed: {(compiled.stdout + compiled.stderr).strip()[-500:]}")
 
-        sigma_unit = unit_sigma(STRING.read_text(), args.matching)
+        sigma_unit = unit_sigma(STRING.read_text(), args.matching, args.head_matching)
         defaults = model_defaults(MODEL_SOURCE.read_text())
         generator = random.Random(args.seed)
         samples = [draw(generator, sigma_unit, defaults) for _ in range(args.draws)]

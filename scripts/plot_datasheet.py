@@ -8,6 +8,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from jerstat.spice_run import RunError, read_columns as read_wrdata  # noqa: E402
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -123,28 +126,12 @@ def find_run(out, bench):
 
 def read_columns(path, names):
     """Named columns of a wrdata file with a header line, as lists of floats."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
+    try:
+        columns = read_wrdata(path, names)
+    except RunError as error:
+        raise DatasheetError(str(error)) from None
+    if len(columns[names[0]]) < 2:
         raise DatasheetError(f"{path}: fewer than two rows")
-    header = lines[0]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise DatasheetError(f"{path}: no column {', '.join(missing)} in header {' '.join(header)}")
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            row = [float(value) for value in fields]
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise DatasheetError(f"{path}:{number}: not finite: {' '.join(fields)}")
-        for name in names:
-            columns[name].append(row[header.index(name)])
     scale = columns[names[0]]
     if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
         raise DatasheetError(f"{path}: {names[0]} does not rise")

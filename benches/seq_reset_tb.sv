@@ -53,30 +53,28 @@ module seq_reset_tb;
         #(STROBE_PERIOD / 2) strobe = 1'b0;
     endtask
 
+    // hold one copy's clear low, release it, then strobe past the stop at 15
+    task automatic clear_then_strobe(input bit copy_b, input string name);
+        if (copy_b) test_en_b = 1'b0;
+        else rst_n_a = 1'b0;
+        count_unknowns(copy_b, {name, " low"});
+        #20;
+        if (copy_b) test_en_b = 1'b1;
+        else rst_n_a = 1'b1;
+        count_unknowns(copy_b, {name, " released"});
+        for (int n = 1; n <= 17; n++) begin
+            pulse_strobe();
+            count_unknowns(copy_b, $sformatf("%s, strobe %0d", name, n));
+        end
+    endtask
+
     initial begin
         #20;
         if (!$isunknown(code_a) || !$isunknown(code_b))
             $display("note: the count was known before any clear");
 
-        // clear by rst_n
-        rst_n_a = 1'b0;
-        count_unknowns(1'b0, "rst_n low");
-        #20 rst_n_a = 1'b1;
-        count_unknowns(1'b0, "rst_n released");
-        for (int n = 1; n <= 17; n++) begin
-            pulse_strobe();
-            count_unknowns(1'b0, $sformatf("rst_n, strobe %0d", n));
-        end
-
-        // clear by test_en
-        test_en_b = 1'b0;
-        count_unknowns(1'b1, "test_en low");
-        #20 test_en_b = 1'b1;
-        count_unknowns(1'b1, "test_en high");
-        for (int n = 1; n <= 17; n++) begin
-            pulse_strobe();
-            count_unknowns(1'b1, $sformatf("test_en, strobe %0d", n));
-        end
+        clear_then_strobe(1'b0, "rst_n");
+        clear_then_strobe(1'b1, "test_en");
 
         // strobe high while the clear is released
         strobe = 1'b1;

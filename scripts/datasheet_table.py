@@ -22,6 +22,9 @@ SOURCES = {
 }
 TRANSISTORS = "transistors, OTA extracted"
 
+# command benches that no corner bears on, whose one value signoff files under tt
+NO_CORNERS = {"seq", "flow"}
+
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 SIGMA = re.compile(r"^(\w+), sigma of (\d+) samples$")
 
@@ -138,6 +141,8 @@ def render(rows, values):
             margins.append(margin(value, row))
             count = len(found[corner])
             note = f" ({label}, worst of {count})" if label == "samples" else f" ({label})" if label else ""
+            if bench in NO_CORNERS:
+                note = " (one run, no corner)"
             cells.append(number(value) + note)
         if not margins:
             status = "not measured"

@@ -78,3 +78,12 @@ def test_splice_without_markers_fails(tmp_path):
     document.write_text("no markers\n")
     assert datasheet_table.main([str(CASES / "datasheet_values.csv"), "--config", str(ROWS),
                                  "--run", "a test", "--into", str(document)]) == 1
+
+
+def test_a_logic_row_is_not_shown_as_a_corner(tmp_path):
+    rows = tmp_path / "rows.toml"
+    rows.write_text('[[spec]]\nname = "seq_bench"\nfigure = "seq.failures"\nmax = 0\nabout = "sequencer bench"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nseq_bench,tt,0,,schematic\n")
+    text = datasheet_table.render(datasheet_table.rows_of([rows]), datasheet_table.values_of(values))
+    assert "| 0 (one run, no corner) |" in line(text, "sequencer bench")

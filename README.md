@@ -13,15 +13,19 @@ jerstat is an 8-bit potentiostat DAC for an electrochemical biosensor on SKY130.
  re pad ─────────────────────────────► testmux ──── fb ─────────────┘
                                           │  test: ce ─► dummy electrode ─► fb
                                           └─ test: dummy node ─► tp pad
+
+ strobe, rst_n, test_en, code_in[7:0] ──► jerstat_seq ──► code0..7
 ```
 
 All six blocks are hand-written SPICE subcircuits in `spice/`, one block a file, with the reason for each size beside the device. The string and the tree are regular arrays written by `scripts/gen_arrays.py`. The OTA is a rail-to-rail complementary folded cascode with an nfet_01v8_lvt n-pair and a pfet_01v8_lvt p-pair, so that both pairs overlap by several hundred millivolts even when slow and cold, and a Miller-compensated class-AB output stage with a floating control. Devices are sized from gm/ID tables that `make gmid` builds in ngspice at every corner.
 
 The OTA is drawn. `layout/ota.py` builds it with gdstk from plain rectangles of the kit's layers, and sign-off extracts it (capacitance only), so every bench of the whole circuit simulates the extracted OTA with the other five blocks as schematics.
 
+The test sequencer `jerstat_seq` (`rtl/jerstat_seq.sv`) is synthesisable SystemVerilog that lets a production tester step the macro through 16 codes with one strobe. It runs in Icarus, and in ngspice through `d_cosim` in the test-mode bench, and goes through the stock OpenROAD flow on sky130_fd_sc_hd. `model/jerstat.va` is a Verilog-A model of the macro, fitted at each corner from block runs. The datasheet (`doc/datasheet.md`) describes jerstat for a chip team that integrates it.
+
 ## Results
 
-All figures below come from the full `.ci/run` of commit a3bfa37 in a fresh clone on 8 cores with an empty HOME (21.1 minutes of wall time), in which the OTA was the extracted layout and the other five blocks were schematics with estimated wire loads. No figure comes from a model yet.
+All figures below come from the full `.ci/run` of commit 1f2d69e in a fresh clone on 8 cores with an empty HOME (30.4 minutes of wall time). Both configurations ended with SIGNOFF PASS. The OTA was the extracted layout and the other five blocks were schematics with estimated wire loads, except where a row says it comes from the model or the logic. The datasheet has every row with its limit and margin, generated from this run's values by `scripts/datasheet_table.py`.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -32,12 +36,18 @@ All figures below come from the full `.ci/run` of commit a3bfa37 in a fresh clon
 | lowest unity-gain frequency into the cell | | 90 kHz | 88 kHz | 67 kHz | 92 kHz |
 | 16-LSB step to 0.5 LSB, worst edge | at most 10 us | 6.32 | 6.66 | 7.95 | 6.00 |
 | start-up to 0.5 LSB | at most 50 us | 17.4 | 21.5 | 15.4 | 14.0 |
+| test mode: tp against RE over the 16 sequenced codes | at most 1 LSB | 0.009 | 0.024 | 0.014 | 0.009 |
+| test mode: tp against VDD (29 + k)/313 (the project's own row) | at most 1 LSB | 0.018 | 0.030 | 0.149 | 0.095 |
+| model against transistors, worst code (model) | at most 2 mV | 0.031 | 0.022 | 0.376 | 0.220 |
+| model's transfer error (model, the project's own row) | at most 1 LSB | 0.015 | 0.012 | 0.071 | 0.066 |
 | input pair overlap (the project's own row) | at least 100 mV | 725 | 274 | 656 | 1239 |
 | string current | | 6.23 uA | 5.09 uA | 4.76 uA | 7.59 uA |
 | RE noise at 1 kHz (stretch row, not met) | at most 60 nV/rtHz | 131 | 118 | 160 | 153 |
 | OTA alone as a follower, phase margin (OTA configuration) | at least 55 deg | 65.7 | 64.7 | 68.0 | 66.2 |
 
-At tt the quiescent power is 106.7 uW against 200 uW. Over the 30 mismatch samples at tt the endpoint-fit INL is at most 0.52 LSB (limit 1 LSB, sample 6), and the OTA's offset sigma is 1.85 mV in the p-pair region and 1.32 mV in the n-pair region (limit 2.5 mV). These come from the linearity bench, which reads every string tap and the loop's offset at 38 codes in one run a sample and builds the transfer from them (see `doc/notes/`). Its check of its own interpolation missed by at most 0.014 LSB over the 30 samples (the project's row, 0.05 LSB). The OTA's own flicker noise sets most of the RE noise (126 of 131 nV/rtHz at tt), as the plan expected. The planted circuit fault raised the power at tt to 458 uW and was caught, and the layout fault was caught by LVS.
+At tt the quiescent power is 106.7 uW against 200 uW. Over the 30 mismatch samples at tt the endpoint-fit INL is at most 0.52 LSB (limit 1 LSB, sample 6), and the OTA's offset sigma is 1.85 mV in the p-pair region and 1.32 mV in the n-pair region (limit 2.5 mV). These come from the linearity bench, which reads every string tap and the loop's offset at 38 codes in one run a sample and builds the transfer from them (see `doc/notes/`). Its check of its own interpolation missed by at most 0.014 LSB over the 30 samples (the project's row, 0.05 LSB). The OTA's own flicker noise sets most of the RE noise (126 of 131 nV/rtHz at tt), as the plan expected.
+
+The sequencer's bench found no failure and its reset test no unknown output bit. The stock flow routed it with no violation, with 19.5 ns of setup slack and 0.23 ns of hold slack at the slow and fast corners with a 5% derate, at a 100 ns strobe period.
 
 The DNL and INL at tt, from the same run:
 
@@ -59,16 +69,18 @@ The rest of the macro has not been drawn. Estimated from the unit sizes with a f
 
 CI runs four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), and 30 fixed-seed mismatch samples at tt. `make crossings` runs each block's shortest bench once more at four crossings outside CI. The table is in `doc/crossings.md`, and every row is met there. The first crossing run found the loop at 51 degrees at ss, -40 C with low R and C, which is why the Miller capacitors grew (see `doc/notes/`).
 
-Three faults are planted and must be caught:
+Four faults are planted, and the same CI run caught each:
 
 | fault | planted in | caught by |
 |---|---|---|
-| the NMOS output replica of the bias block drawn at 0.85 um instead of 8.5 um | `spice/bias.spice` | the power row at tt |
-| the string's bottom end two units short, 27 units below tap 0 instead of 29 | `spice/string256.spice` | the model's transfer row, through the fitted n_low |
-| the n-pair's drains exchanged | `layout/ota.py` | LVS of the OTA |
-| the sequencer's code bus wired in reverse | `rtl/jerstat_seq.sv` | the seq_bench row |
+| fault | planted in | caught by | figure under the fault |
+|---|---|---|---|
+| the NMOS output replica of the bias block drawn at 0.85 um instead of 8.5 um | `spice/bias.spice` | the power row at tt | 458 uW |
+| the string's bottom end two units short, 27 units below tap 0 instead of 29 | `spice/string256.spice` | the model's transfer row, through the fitted n_low | 1.83 to 1.89 LSB at the four corners |
+| the n-pair's drains exchanged | `layout/ota.py` | LVS of the OTA | no match |
+| the sequencer's code bus wired in reverse | `rtl/jerstat_seq.sv` | the seq_bench row | 186 failures |
 
-The test sequencer `jerstat_seq` has its own page, Test sequencer, with its design, benches, timing constraints and figures. Its figures there come from `signoff sim` runs of the `seq` and `flow` benches, not from the full CI run above.
+The test sequencer `jerstat_seq` has its own page, Test sequencer, with its design, benches and timing constraints. The figures on that page come from `signoff sim` runs of the `seq` and `flow` benches, and the CI run above gave the same.
 
 ## Verilog-A model
 
@@ -76,26 +88,30 @@ The test sequencer `jerstat_seq` has its own page, Test sequencer, with its desi
 
 ## CPU time
 
-The same CI run took 150.1 CPU minutes of simulation, against the plan's budget of 180 at this stage (240 with every stage built). Each figure is the time that `rusage all` printed at the end of each ngspice run, one thread a run, summed by `scripts/cpu_table.py` over the run folders of both configurations. The layout checks' time is sign-off's own.
+The same CI run took 224.8 CPU minutes of simulation, against the plan's budget of 240 for the whole run with every stage built. Each figure is the time that `rusage all` printed at the end of each ngspice run, one thread a run, or the CPU time that a command bench prints for itself and its children, summed by `scripts/cpu_table.py` over the run folders of both configurations. The layout checks' time is sign-off's own.
 
 | runs of | runs | CPU minutes |
 |---|---|---|
-| sweep, both cells | 4 | 58.4 |
-| linearity | 30 | 50.4 |
-| stability | 4 | 14.6 |
-| cmsweep | 4 | 10.0 |
-| settle | 4 | 9.3 |
-| startup | 4 | 2.9 |
-| noise | 4 | 2.3 |
-| follower (OTA configuration) | 4 | 0.9 |
-| power | 1 | 0.5 |
-| power under the planted circuit fault | 1 | 0.5 |
+| sweep, both cells | 4 | 62.5 |
+| linearity | 30 | 55.4 |
+| model (fit, model sweep and transistor sweep) | 4 | 32.5 |
+| testmode | 4 | 18.9 |
+| stability | 4 | 17.5 |
+| cmsweep | 4 | 12.4 |
+| settle | 4 | 10.6 |
+| flow (on every core) | 1 | 3.8 |
+| startup | 4 | 3.2 |
+| noise | 4 | 3.1 |
+| model_fit under the string fault | 4 | 1.2 |
+| follower (OTA configuration) | 4 | 1.1 |
+| model_fit | 4 | 1.0 |
+| power under the replica fault | 1 | 0.7 |
+| power | 1 | 0.6 |
 | DRC, LVS and extraction of the OTA | 1 | 0.2 |
-| total | 61 | 150.1 |
+| seq, and seq under the bus fault | 2 | 0.0 |
+| total | 80 | 224.8 |
 
-The two model benches and the string fault add about 32 CPU minutes to this (four corners of about 13 s for model_fit, 7.5 minutes for model and 13 s for the fault), which is not in the table above because that run predates them.
-
-The full run of commit 7bc7dd3 just before gave the same figures in 129.9 CPU minutes by the same count, so the times vary by about 15% from run to run on this machine. On two cores a run would take a little over an hour of wall time. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
+This leaves 15 minutes, about 6%, of the budget. The same benches took 150.1 CPU minutes in the run of commit a3bfa37 and 129.9 in that of commit 7bc7dd3 before the third stage, so the times vary by about 15% from run to run on this machine, and eight runs at once make each slower than it is alone. The test-mode bench is the one to shorten first if a run goes over. On two cores a run would take just under two hours of wall time, close to CI's limit of 120 minutes. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
 
 ## Running it
 
@@ -113,7 +129,7 @@ The full run of commit 7bc7dd3 just before gave the same figures in 129.9 CPU mi
 | `make model-inl` | endpoint-fit INL of the Verilog-A model over 1,000 mismatch draws of the string and both offsets |
 | `make flow` | the sequencer through the stock OpenROAD flow at the slow and fast corners (`NUM_CORES=2 make flow` on a shared machine) |
 
-The project needs ngspice 45, OpenVAF for the model, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pytest, matplotlib and gdstk, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which runs Magic, netgen and KLayout for the layout checks. `signoff run` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Until the parts listed in `signoff/pending` are built and met, a clean run ends with SIGNOFF OPEN. `scripts/plot_layout.py` needs the klayout Python module (`$PYTHON_EXE` has it) and is not run in CI.
+The project needs ngspice 45, OpenVAF for the model, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pytest, matplotlib and gdstk, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which runs Magic, netgen and KLayout for the layout checks. `signoff run` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` is empty, because every row is built and met (the noise row is a stretch row and gates nothing), so a clean run ends with SIGNOFF PASS. `scripts/plot_layout.py` needs the klayout Python module (`$PYTHON_EXE` has it) and is not run in CI.
 
 ## Layout of the repository
 

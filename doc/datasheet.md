@@ -19,7 +19,7 @@ jerstat is an 8-bit potentiostat DAC for SKY130. It holds the reference electrod
  strobe, rst_n, test_en, code_in[7:0] ──► jerstat_seq ──► code0..7
 ```
 
-A string of 313 equal res_high_po units divides the supply, and a binary tree of 510 low-Vt transmission gates selects one of the 256 taps between the 29 units at each end. The OTA is a rail-to-rail complementary folded cascode (nfet_01v8_lvt and pfet_01v8_lvt pairs with gm steering between them) with a Miller-compensated class-AB output stage, so it drives the cell's full current at either end of the range with about 50 uA of quiescent current. The test mux closes the loop through RE in normal mode. In test mode it moves the loop onto an on-chip dummy electrode (about 100 kohm to mid-supply and 20 pF of MIM) and puts that node on tp. The sequencer `jerstat_seq` is synthesised logic that sits beside the macro and drives its code pins.
+A string of 313 equal res_high_po units divides the supply, and a binary tree of 510 low-Vt transmission gates selects one of the 256 taps between the 29 units at each end. The OTA is a rail-to-rail complementary folded cascode (nfet_01v8_lvt and pfet_01v8_lvt pairs with gm steering between them) with a Miller-compensated class-AB output stage, so it drives the cell's full current at either end of the range while the whole macro draws 59 uA at tt (106.7 uW). The test mux closes the loop through RE in normal mode. In test mode it moves the loop onto an on-chip dummy electrode (about 100 kohm to mid-supply and 20 pF of MIM) and puts that node on tp. The sequencer `jerstat_seq` is synthesised logic that sits beside the macro and drives its code pins.
 
 ## Pins
 
@@ -28,7 +28,7 @@ A string of 313 equal res_high_po units divides the supply, and a binary tree of
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | code0 ... code7 | digital in | the code k, CMOS levels, code0 the LSB |
 | test_en | digital in | 1 selects the dummy electrode and the test pin |
-| ibias | analog in | 1 uA sunk from a current source to vdd |
+| ibias | analog in | 1 uA into the pin from a current source at vdd |
 | ce | analog out | counter-electrode drive |
 | re | analog in | reference-electrode sense, carries no current |
 | tp | analog out | test pin, high impedance outside test mode |
@@ -151,7 +151,7 @@ The sequencer's timing closes at a 100 ns strobe period at the slow and fast cor
 
 `model/jerstat.va` is a Verilog-A model of the macro with the same ports, for ngspice through OpenVAF. Its tap is VDD (n_low + k)/n_total, its OTA an offset that blends between the two pairs' values over the crossover, a DC gain, one pole, a slew rate and output current limits, and its test mux switches the loop onto a dummy electrode. Its parameters are fitted at each corner from block runs of the transistor netlist, and it agrees with the transistors within the model rows above. The page "Verilog-A model" has its equations and parameters.
 
-Over 1,000 mismatch draws of the string units (1.44% a unit) and both pair offsets (1.85 mV and 1.32 mV sigma) at tt, the model's endpoint-fit INL has a mean of 0.21 LSB, a 99th percentile of 0.41 LSB and a worst of 0.53 LSB, and no draw exceeds 1 LSB (`make model-inl`, seed 1). These figures come from the model, not from transistors. The model's offset changes only between the two pairs, while in the transistor samples it also drifts along the range, so the INL row from 30 transistor samples (worst 0.52 LSB) remains the one that signs off.
+Over 1,000 mismatch draws of the string units (1.44% a unit) and both pair offsets (1.85 mV and 1.32 mV sigma) at tt, the model's endpoint-fit INL has a mean of 0.21 LSB, a 99th percentile of 0.41 LSB and a worst of 0.53 LSB, and no draw exceeds 1 LSB (`make model-inl` at commit ee607ca, seed 1). These figures come from the model, not from transistors. The model's offset changes only between the two pairs, while in the transistor samples it also drifts along the range, so the INL row from 30 transistor samples (worst 0.52 LSB) remains the one that signs off.
 
 ## Area
 

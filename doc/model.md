@@ -28,16 +28,16 @@ Two command benches judge the model. `model_fit` fits and then steps the model t
 | ss_hot | 0.071 LSB | 0.376 mV | 13 s | 409 s |
 | ff_hot | 0.066 LSB | 0.220 mV | 13 s | 470 s |
 
-These come from `signoff sim` runs of each bench on this commit, the OTA extracted and the other blocks schematics. CPU is the sum of `rusage all` over the bench's ngspice runs. OpenVAF adds about 2.5 s a run. With the string fault planted in a copy, model_fit read n_low = 27.00 and n_total = 311.00 at tt and printed 1.84 LSB, and the row failed at all four corners (1.83 to 1.89 LSB).
+These come from the full CI run of commit 1f2d69e (the OTA extracted and the other blocks schematics), which repeated the figures of the first `signoff sim` runs of each bench. The CPU times are those of the first runs, each alone on the machine. CPU is the sum of `rusage all` over the bench's ngspice runs. OpenVAF adds about 2.5 s a run. With the string fault planted in a copy, model_fit read n_low = 27.00 and n_total = 311.00 at tt and printed 1.84 LSB, and the row failed at all four corners (1.83 to 1.89 LSB).
 
 At ss_hot the transistors' transfer bows by about 0.07 LSB between the end codes (-0.07 LSB at code 0, -0.14 LSB at code 133), while the model, fitted at the end codes, stays near -0.065 LSB, so the largest difference lies at mid-scale. We have not yet separated the string's part of that bow from the OTA's.
 
-`make model-inl` runs the model over 1,000 mismatch draws (seed 1) at tt. Each draw gives each of the 313 string units its own error and turns the taps into the model's tap_error parameters. The unit's sigma is 1.44%, from res_high_po's 2.06 %um over the square root of the drawn area (1.41 um by 2.8 um) for the body and 6.3 %um over the width for the heads, each weighted by its share of the unit's resistance (645 ohm of body, 245 ohm of heads). Each pair's offset is drawn around its nominal value with the sigma from the linearity bench's 30 samples (1.85 mV for the p-pair, 1.32 mV for the n-pair). One instance a draw sweeps all codes in DC, and RE gives the endpoint-fit INL.
+`make model-inl` runs the model over 1,000 mismatch draws (seed 1) at tt. The figures below come from its runs at commit ee607ca. Each draw gives each of the 313 string units its own error and turns the taps into the model's tap_error parameters. The unit's sigma is 1.44%, from res_high_po's 2.06 %um over the square root of the drawn area (1.41 um by 2.8 um) for the body and 6.3 %um over the width for the heads, each weighted by its share of the unit's resistance (645 ohm of body, 245 ohm of heads). Each pair's offset is drawn around its nominal value with the sigma from the linearity bench's 30 samples (1.85 mV for the p-pair, 1.32 mV for the n-pair). One instance a draw sweeps all codes in DC, and RE gives the endpoint-fit INL.
 
 | draws | mean | sigma | 99th percentile | worst | over 1 LSB |
 |---|---|---|---|---|---|
 | string (1.44% a unit) and offsets | 0.213 LSB | 0.070 LSB | 0.411 LSB | 0.533 LSB | 0 |
-| string with the body term alone (1.04%, `--head-matching 0`) and offsets | 0.164 LSB | 0.057 LSB | 0.317 LSB | 0.431 LSB | 0 |
+| string with the body term alone (0.75%, `--head-matching 0`) and offsets | 0.131 LSB | 0.049 LSB | 0.279 LSB | 0.358 LSB | 0 |
 | offsets alone (`--matching 0 --head-matching 0`) | 0.069 LSB | 0.050 LSB | 0.209 LSB | 0.271 LSB | 0 |
 
 The whole run takes about 6 CPU seconds. The first row is the default of the make target. The model's offset moves only through the blend of the two pairs' values. In the transistors' mismatch samples the offset also drifts along the range (see the note on the composite INL), and the worst of the 30 samples, 0.52 LSB, lies close to the model's worst of 1,000 draws. The model's figure is therefore a lower bound on the OTA's share of the INL, not a replacement for the linearity bench.

@@ -1,17 +1,31 @@
 """The datasheet plots take their figures from known runs, and refuse a missing or garbled one."""
 
+import atexit
 import importlib.util
 import math
+import shutil
+import tempfile
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "datasheet"
 
-spec = importlib.util.spec_from_file_location("plot_datasheet", ROOT / "scripts" / "plot_datasheet.py")
-plot_datasheet = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(plot_datasheet)
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+plot_datasheet = load("plot_datasheet", ROOT / "scripts" / "plot_datasheet.py")
+
+# The run folders of known answer are written afresh by their generator rather than committed,
+# because they hold whole waveforms.
+CASES = Path(tempfile.mkdtemp(prefix="datasheet_cases_"))
+atexit.register(shutil.rmtree, CASES, ignore_errors=True)
+load("make_datasheet_cases", ROOT / "tests" / "cases" / "make_datasheet_cases.py").main(CASES)
 
 
 def every_case():

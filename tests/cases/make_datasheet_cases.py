@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Writes the run folders of known answer that tests/test_plot_datasheet.py reads."""
+"""Writes the run folders of known answer that tests/test_plot_datasheet.py reads, into a folder it gives."""
 
 import cmath
 import math
 import shutil
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent / "datasheet"
@@ -131,7 +132,9 @@ def noise():
     table(folder / "noise_density.txt", ["frequency", "onoise_spectrum"], zip(frequencies, densities))
 
 
-def main():
+def main(out=HERE):
+    global HERE
+    HERE = Path(out)
     shutil.rmtree(HERE, ignore_errors=True)
     sweep()
     step()
@@ -141,4 +144,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:2])

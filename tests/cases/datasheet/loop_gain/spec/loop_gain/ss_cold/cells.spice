@@ -1,7 +1,0 @@
-* The cells of bench loop_gain
-* ota, extracted by Magic
-.subckt ota vdd vss
-.ends ota
-* string256
-.subckt string256 vdd vss
-.ends string256

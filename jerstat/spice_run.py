@@ -44,6 +44,22 @@ class Corner:
                    Path(environ["SIGNOFF_NETLIST"]), vdd, temp)
 
 
+def figures_in(text):
+    """Every 'name = number' line of a log whose number is finite, the last of each name."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        if math.isfinite(value):
+            values[match.group(1)] = value
+    return values
+
+
 def read_figures(text, names, source="log"):
     """The named 'name = number' lines of a log, each present and finite."""
     found = {}

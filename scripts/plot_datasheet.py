@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from jerstat.spice_run import RunError, read_columns as read_wrdata  # noqa: E402
+from jerstat.spice_run import RunError, figures_in, read_columns as read_wrdata  # noqa: E402
 
 import matplotlib
 
@@ -25,7 +25,6 @@ BENCH_CELL_PF = 432
 SIZE_INCHES = (600 / 90, 400 / 90)
 DPI = 90
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 CIRCUIT = re.compile(r"^Circuit: \* run at (.+)$", re.MULTILINE)
 EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic$", re.MULTILINE)
 SCHEMATIC = re.compile(r"^\* (\w+)$", re.MULTILINE)
@@ -78,21 +77,6 @@ def conditions_of(log):
     return re.sub(r"(-?[0-9.]+) c\b", r"\1 C", text)
 
 
-def read_figures(text):
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            continue
-        if math.isfinite(value):
-            values[match.group(1)] = value
-    return values
-
-
 def find_run(out, bench):
     """The one corner folder of BENCH under a signoff sim --out folder, with the figures of its logs."""
     out = Path(out)
@@ -109,10 +93,10 @@ def find_run(out, bench):
     log = log_path.read_text(errors="replace")
     if "Total elapsed time" not in log:
         raise DatasheetError(f"{log_path}: ngspice did not finish")
-    figures = read_figures(log)
+    figures = figures_in(log)
     post = folder / "post.log"
     if post.is_file():
-        figures.update(read_figures(post.read_text(errors="replace")))
+        figures.update(figures_in(post.read_text(errors="replace")))
 
     # signoff heads each cell in the run's netlist with its name and, if drawn, "extracted by Magic"
     netlist = folder / "cells.spice"

@@ -49,6 +49,8 @@ At tt the quiescent power is 106.7 uW against 200 uW. Over the 30 mismatch sampl
 
 The sequencer's bench found no failure and its reset test no unknown output bit. The stock flow routed it with no violation, with 19.5 ns of setup slack and 0.23 ns of hold slack at the slow and fast corners with a 5% derate, at a 100 ns strobe period.
 
+The loop is compensated for the specification's cell. From `make plots` at commit 3dfd465 (outside CI, tt, code 128), its phase margin falls to 55 degrees at about 795 pF of double layer with 54 ohm of solution resistance, and at about 387 pF with 1 kohm, where the 432 pF cell gives 53 degrees. The datasheet's section on driving other electrodes has the whole sweep.
+
 The DNL and INL at tt, from the same run:
 
 ![DNL and INL at tt](doc/linearity_tt.png)

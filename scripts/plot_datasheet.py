@@ -68,6 +68,14 @@ class Run:
             raise DatasheetError(f"{self.folder}: no figure {name} in its logs")
         return self.figures[name]
 
+    def matching(self, pattern, description):
+        """(value, *groups) of every figure whose name matches pattern, at least one."""
+        found = [(value, *match.groups()) for name, value in self.figures.items()
+                 if (match := pattern.match(name))]
+        if not found:
+            raise DatasheetError(f"{self.folder}: no {description} figures")
+        return found
+
 
 def conditions_of(log):
     match = CIRCUIT.search(log)
@@ -237,13 +245,7 @@ STEP_FIGURE = re.compile(r"^t_settle_us_rct(\d+)_at(\d+)$")
 
 def read_step(out):
     run = find_run(out, "step")
-    edges = []
-    for name, value in run.figures.items():
-        match = STEP_FIGURE.match(name)
-        if match:
-            edges.append((value, match.group(1), int(match.group(2))))
-    if not edges:
-        raise DatasheetError(f"{run.folder}: no t_settle_us_rct*_at* figures")
+    edges = [(value, cell, int(edge)) for value, cell, edge in run.matching(STEP_FIGURE, "t_settle_us_rct*_at*")]
     settle_us, cell, edge_us = max(edges)
     if edge_us not in STEP_EDGES or cell not in CELL_NAMES:
         raise DatasheetError(f"{run.folder}: edge at {edge_us} us into {cell} ohm is not one of plots/step.sp")
@@ -320,13 +322,7 @@ class LoopGain:
 def read_loop_gain(out):
     run = find_run(out, "loop_gain")
     run.figure("pm_min_deg")
-    cases = []
-    for name, value in run.figures.items():
-        match = LOOP_FIGURE.match(name)
-        if match:
-            cases.append((value, match.group(1), int(match.group(2))))
-    if not cases:
-        raise DatasheetError(f"{run.folder}: no pm_deg_cell*_code* figures")
+    cases = [(value, cell, int(code)) for value, cell, code in run.matching(LOOP_FIGURE, "pm_deg_cell*_code*")]
     pm_deg, cell, code = min(cases)
     if abs(pm_deg - run.figures["pm_min_deg"]) > 1e-3:
         raise DatasheetError(f"{run.folder}: pm_min_deg is not the smallest case")
@@ -448,14 +444,9 @@ def read_electrode(out):
     if "unregulated operating point" in run.log:
         raise DatasheetError(f"{run.folder}: an operating point was not the regulated one")
     points = {}
-    for name, value in run.figures.items():
-        match = ELECTRODE_FIGURE.match(name)
-        if match:
-            resistance, picofarads = int(match.group(1)), int(match.group(2))
-            fu_khz = run.figure(f"fu_khz_rs{resistance}_cdl{picofarads}")
-            points.setdefault(resistance, {})[picofarads] = (value, fu_khz)
-    if not points:
-        raise DatasheetError(f"{run.folder}: no pm_deg_rs*_cdl* figures")
+    for value, resistance, picofarads in run.matching(ELECTRODE_FIGURE, "pm_deg_rs*_cdl*"):
+        fu_khz = run.figure(f"fu_khz_rs{resistance}_cdl{picofarads}")
+        points.setdefault(int(resistance), {})[int(picofarads)] = (value, fu_khz)
     capacitances = {tuple(sorted(values)) for values in points.values()}
     if len(capacitances) != 1 or len(next(iter(capacitances))) < 3:
         raise DatasheetError(f"{run.folder}: each solution resistance needs the same three or more capacitances")

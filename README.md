@@ -25,7 +25,7 @@ The test sequencer `jerstat_seq` (`rtl/jerstat_seq.sv`) is synthesisable SystemV
 
 ## Results
 
-All figures below come from the full `.ci/run` of commit 673ec9e in a fresh clone on 8 cores with an empty HOME (27.7 minutes of wall time). Both configurations ended with SIGNOFF PASS. The run of commit 1f2d69e before it gave the same figures. The OTA was the extracted layout and the other five blocks were schematics with estimated wire loads, except where a row says it comes from the model or the logic. The datasheet has every row with its limit and margin, generated from this run's values by `scripts/datasheet_table.py`.
+All figures below come from the full `.ci/run` of commit 5f997d7 in a fresh clone on 8 cores with an empty HOME (31.5 minutes of wall time). Both configurations ended with SIGNOFF PASS. The runs of commits 1f2d69e and 673ec9e before it gave the same figures. The OTA was the extracted layout and the other five blocks were schematics with estimated wire loads, except where a row says it comes from the model or the logic. The datasheet has every row with its limit and margin, generated from this run's values by `scripts/datasheet_table.py`.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -90,30 +90,30 @@ The test sequencer `jerstat_seq` has its own page, Test sequencer, with its desi
 
 ## CPU time
 
-The same CI run took 205.4 CPU minutes of simulation, against the plan's budget of 240 for the whole run with every stage built. Each figure is the time that `rusage all` printed at the end of each ngspice run, one thread a run, or the CPU time that a command bench prints for itself and its children, summed by `scripts/cpu_table.py` over the run folders of both configurations. The layout checks' time is sign-off's own.
+The same CI run took 232.9 CPU minutes of simulation, against the plan's budget of 240 for the whole run with every stage built. Each figure is the time that `rusage all` printed at the end of each ngspice run, one thread a run, or the CPU time that a command bench prints for itself and its children, summed by `scripts/cpu_table.py` over the run folders of both configurations. The layout checks' time is sign-off's own.
 
 | runs of | runs | CPU minutes |
 |---|---|---|
-| sweep, both cells | 4 | 53.0 |
-| linearity | 30 | 47.4 |
-| model (fit, model sweep and transistor sweep) | 4 | 32.5 |
+| sweep, both cells | 4 | 65.9 |
+| linearity | 30 | 57.8 |
+| model (fit, model sweep and transistor sweep) | 4 | 32.7 |
+| stability | 4 | 19.3 |
 | testmode | 4 | 17.6 |
-| cmsweep | 4 | 15.2 |
-| stability | 4 | 14.7 |
-| settle | 4 | 9.7 |
-| flow (on every core) | 1 | 4.0 |
-| noise | 4 | 3.5 |
-| startup | 4 | 3.3 |
+| cmsweep | 4 | 13.0 |
+| settle | 4 | 11.9 |
+| startup | 4 | 3.8 |
+| noise | 4 | 3.4 |
+| flow (on every core) | 1 | 2.0 |
 | model_fit | 4 | 1.3 |
-| model_fit under the string fault | 4 | 1.0 |
-| follower (OTA configuration) | 4 | 0.8 |
-| power | 1 | 0.7 |
-| power under the replica fault | 1 | 0.5 |
+| model_fit under the string fault | 4 | 1.1 |
+| follower (OTA configuration) | 4 | 1.1 |
+| power | 1 | 0.8 |
+| power under the replica fault | 1 | 0.6 |
 | DRC, LVS and extraction of the OTA | 1 | 0.2 |
 | seq, and seq under the bus fault | 2 | 0.0 |
-| total | 80 | 205.4 |
+| total | 80 | 232.9 |
 
-The run of commit 1f2d69e just before took 224.8 CPU minutes by the same count, so the times vary by about 10% to 15% from run to run on this machine, and eight runs at once make each slower than it is alone. At the higher figure 15 minutes of the budget were left. The test-mode bench is the one to shorten first if a run goes over. On two cores a run would take just under two hours of wall time, close to CI's limit of 120 minutes. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
+The same benches took 224.8 CPU minutes in the run of commit 1f2d69e and 205.4 in that of commit 673ec9e, so the times vary by about 15% from run to run on this machine, and eight runs at once make each slower than it is alone. Every run has stayed inside the budget, but this one left only 7 minutes, so a slower run could go over. The levers are the test-mode bench's normal-mode half (16 codes of 20 us) and the model bench's transistor sweep, which holds each code as long as the sweep bench does. On two cores a run would take about two hours of wall time, at CI's limit of 120 minutes. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
 
 ## Running it
 

@@ -28,7 +28,7 @@ Two command benches judge the model. `model_fit` fits and then steps the model t
 | ss_hot | 0.071 LSB | 0.376 mV | 13 s | 409 s |
 | ff_hot | 0.066 LSB | 0.220 mV | 13 s | 470 s |
 
-These come from the full CI runs of commits 1f2d69e and 673ec9e (the OTA extracted and the other blocks schematics), which repeated the figures of the first `signoff sim` runs of each bench. The CPU times are those of the first runs, each alone on the machine. CPU is the sum of `rusage all` over the bench's ngspice runs. OpenVAF adds about 2.5 s a run. With the string fault planted in a copy, model_fit read n_low = 27.00 and n_total = 311.00 at tt and printed 1.84 LSB, and the row failed at all four corners (1.83 to 1.89 LSB).
+These come from the full CI runs of commits 1f2d69e, 673ec9e and 5f997d7 (the OTA extracted and the other blocks schematics), which repeated the figures of the first `signoff sim` runs of each bench. The CPU times are those of the first runs, each alone on the machine. CPU is the sum of `rusage all` over the bench's ngspice runs. OpenVAF adds about 2.5 s a run. With the string fault planted in a copy, model_fit read n_low = 27.00 and n_total = 311.00 at tt and printed 1.84 LSB, and the row failed at all four corners (1.83 to 1.89 LSB).
 
 At ss_hot the transistors' transfer bows by about 0.07 LSB between the end codes (-0.07 LSB at code 0, -0.14 LSB at code 133), while the model, fitted at the end codes, stays near -0.065 LSB, so the largest difference lies at mid-scale. We have not yet separated the string's part of that bow from the OTA's.
 

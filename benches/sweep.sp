@@ -52,7 +52,7 @@ rtest test_en vss 1k
 
 .control
 set num_threads=1
-save v(re) v(vdd) @r.xdut.xstring.xu312.xr.rbody[i]
+save v(re) v(vdd)
 let light = vector(256)
 let heavy = vector(256)
 let supplies = vector(256)
@@ -75,12 +75,6 @@ foreach cell 5000000 6000
       let codes[k] = k
     end
     let k = k + 1
-  end
-
-  if $cell = 5000000
-    meas tran string find @r.xdut.xstring.xu312.xr.rbody[i] at=110.95e-6
-    let string_ua = abs(string) * 1e6
-    echo "string_current_ua = $&string_ua"
   end
 end
 

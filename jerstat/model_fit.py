@@ -210,8 +210,7 @@ jerstat string and tree at codes 0 and 255
 
 xbuffer vdd vss code0 code1 code2 code3 code4 code5 code6 code7 test_en b0 b1 b2 b3 b4 b5 b6 b7 bn0
 + bn1 bn2 bn3 bn4 bn5 bn6 bn7 test test_n codebuf
-xstring vdd vss {taps} string256
-xtree vdd vss b0 b1 b2 b3 b4 b5 b6 b7 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 {taps} vdac dectree
+xdac vdd vss b0 b1 b2 b3 b4 b5 b6 b7 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 vdac dac
 
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
@@ -486,10 +485,6 @@ xdut vdd vss code0 code1 code2 code3 code4 code5 code6 code7 test_en ibias ce re
 """ + SWEEP_CONTROL
 
 
-def taps():
-    return " ".join(f"t{k}" for k in range(CODES))
-
-
 def stimulus_values(vdd):
     return {"vdd": f"{vdd:.10g}", "half": f"{vdd / 2:.10g}", "first_edge": f"{FIRST_EDGE:.6g}",
             "hold": f"{HOLD:.6g}"}
@@ -500,7 +495,7 @@ def stimulus_values(vdd):
 def run_blocks(corner, folder, cpu):
     kit = {"header": corner.header, "netlist": corner.netlist}
 
-    log, cpu["string"] = run_deck(folder, "string", STRING_DECK.format(taps=taps(), **kit))
+    log, cpu["string"] = run_deck(folder, "string", STRING_DECK.format(**kit))
     string = read_figures(log, ("tap_low", "tap_high", "supply"), "string run")
     n_low, n_total = fit_string(string["tap_low"], string["tap_high"], string["supply"])
 

@@ -14,17 +14,20 @@ from jerstat.spice_run import RunError, read_columns, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "jerstat.va"
-STRING = ROOT / "spice" / "string256.spice"
+STRING = ROOT / "spice" / "dac.spice"
 
 CODES = 256
 UNITS = 313
 UNITS_BELOW = 29
 
-# res_high_po matching: body in %um over sqrt(W L), head in %um over W
+# res_high_po as the kit models it: the body's sheet over l + 0.247 um, the head's 346 ohm um over
+# w + 0.156 um, and their matching over the square root of each one's area (the head is 1 um long)
 MATCHING_PCT_UM = 2.06
 HEAD_MATCHING_PCT_UM = 6.3
 SHEET_OHM = 325.0
-HEAD_OHM_UM = 346.0
+HEAD_OHM_UM = 345.83
+BODY_EXTRA_UM = 0.247
+HEAD_EXTRA_UM = 0.1558
 # offset sigma of each pair region over the 30 mismatch samples at tt
 SIGMA_VOS_P = 1.85e-3
 SIGMA_VOS_N = 1.32e-3
@@ -47,10 +50,12 @@ def unit_sigma(string_text, matching_pct_um=MATCHING_PCT_UM, head_pct_um=HEAD_MA
     if len(sizes) != 1:
         raise DrawError(f"expected one res_high_po unit in the string, found {len(sizes)}")
     width, length = (float(value) for value in sizes[0])
+    length += BODY_EXTRA_UM
+    head_width = width + HEAD_EXTRA_UM
     body = SHEET_OHM * length / width
-    head = HEAD_OHM_UM / width
+    head = HEAD_OHM_UM / head_width
     body_sigma = matching_pct_um / 100 / math.sqrt(width * length) * body / (body + head)
-    head_sigma = head_pct_um / 100 / width * head / (body + head)
+    head_sigma = head_pct_um / 100 / math.sqrt(head_width) * head / (body + head)
     return math.hypot(body_sigma, head_sigma)
 
 

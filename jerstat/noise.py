@@ -50,11 +50,21 @@ def device_totals(values):
     return {name: values[name] for name in totals}
 
 
+# The DAC core is one leaf, so its string (resistors) and tree (MOSFETs) are told apart by device kind.
+PARTS = {"xdac": {"r": "string", "m": "tree"}}
+
+
 def block_of(name, instance):
     parts = name.split(".")
-    if instance in parts[:-1]:
-        return parts[parts.index(instance) + 1]
-    return "bench"
+    if instance not in parts[:-1]:
+        return "bench"
+    block = parts[parts.index(instance) + 1]
+    if block in PARTS:
+        kind = name[len("onoise") + 1]
+        if kind not in PARTS[block]:
+            raise NoiseError(f"{name}: no part of {block} for a device of kind {kind}")
+        return PARTS[block][kind]
+    return block
 
 
 def group(values, instance="xdut"):

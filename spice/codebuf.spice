@@ -3,19 +3,21 @@
 
 * input inverter
 * Every pfet here is l=0.5. At l=0.15 an off pfet leaks 0.55 uA (w=3) with 1.98 V across it at ff_hot.
-xn1 inverted in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp1 inverted in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/3 keeps the edge into the output stages' 9.5 um2 of gate near 3 ns
+xn1 inverted in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 inverted in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * true select
-* 342 uA/um at VGS 1.62 V (ss_cold, L=0.15 table) gives edges of a few ns into b0
-xn2 true inverted vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The heaviest select, b3, carries 558 um2 of tree gate (about 5 pF), so w=3 at 342 uA/um
+* (VGS 1.62 V, ss_cold L=0.15 table) keeps its edges near 10 ns
+xn2 true inverted vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 20 uA/um at VSG 1.62 V, ss_cold L=0.5 table, so six times the nfet width
-xp2 true inverted vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xp2 true inverted vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=3 ad=3.48 as=3.48 pd=17.16 ps=17.16
 
 * complement select
 * Driven from the true select to save a stage. The skew is one edge, a few ns.
-xn3 comp true vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp3 comp true vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xn3 comp true vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp3 comp true vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=3 ad=3.48 as=3.48 pd=17.16 ps=17.16
 .ends codebuf_driver
 
 .subckt codebuf vdd vss code0 code1 code2 code3 code4 code5 code6 code7 test_en

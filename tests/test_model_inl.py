@@ -13,10 +13,12 @@ DEFAULTS = {"n_low": 29.0, "n_total": 313.0, "vos_p": 0.0, "vos_n": 0.0}
 
 def test_unit_sigma_from_the_drawn_unit():
     line = "xr top bottom vss sky130_fd_pr__res_high_po w=1.41 l=2.8\n"
-    assert unit_sigma(line, head_pct_um=0) == pytest.approx(0.0206 / math.sqrt(1.41 * 2.8) * 645.39 / 890.78, rel=1e-4)
-    # 645 ohm of body and 245 ohm of head: 0.751 % and 1.231 %
-    assert unit_sigma(line) == pytest.approx(0.01442, rel=1e-3)
-    assert unit_sigma((ROOT / "spice" / "string256.spice").read_text()) > 0
+    # 702 ohm of body over l + 0.247 um and 221 ohm of head over w + 0.156 um: 0.757 % and 1.205 %
+    assert unit_sigma(line, head_pct_um=0) == pytest.approx(0.0206 / math.sqrt(1.41 * 3.047) * 702.27 / 923.14,
+                                                            rel=1e-4)
+    assert unit_sigma(line) == pytest.approx(0.014225, rel=1e-3)
+    # the core's unit, 5.73 by 3.78 um: 0.352 % and 0.532 %
+    assert unit_sigma((ROOT / "spice" / "dac.spice").read_text()) == pytest.approx(0.006314, rel=1e-3)
     with pytest.raises(DrawError):
         unit_sigma("no unit here\n")
 

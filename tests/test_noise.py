@@ -30,3 +30,11 @@ def test_bad_input_fails(name, capsys):
         group(read_densities(CASES / name))
     assert main([str(CASES / name)]) == 1
     assert "vn_" not in capsys.readouterr().out
+
+
+def test_dac_core_split_into_string_and_tree():
+    total, blocks = group(read_densities(CASES / "noise_dac_parts.txt"))
+    assert blocks["string"] == pytest.approx(50e-9, rel=1e-4)
+    assert blocks["tree"] == pytest.approx(10e-9, rel=1e-4)
+    assert blocks["xota"] == pytest.approx(2e-9, rel=1e-4)
+    assert "xdac" not in blocks

@@ -1,6 +1,8 @@
-"""The stability bench carries its own copy of the top level, with the loop brought out at the OTA."""
+"""The probed top level differs from jerstat only where the loop is brought out at the OTA."""
 
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -17,9 +19,9 @@ def subcircuit(path, name):
     return [" ".join(line.split()) for line in lines[start:end]]
 
 
-def test_probed_copy_matches_top_level():
+def test_probed_top_level_matches_jerstat():
     top = subcircuit(ROOT / "spice" / "jerstat.spice", "jerstat")
-    probed = subcircuit(ROOT / "benches" / "stability.sp", "jerstat_probed")
+    probed = subcircuit(ROOT / "spice" / "jerstat_probed.spice", "jerstat_probed")
 
     expected = [top[0].replace(".subckt jerstat ", ".subckt jerstat_probed ") + " fb inn"]
     for line in top[1:]:
@@ -30,3 +32,10 @@ def test_probed_copy_matches_top_level():
             line = " ".join(words)
         expected.append(line)
     assert probed == expected
+
+
+@pytest.mark.parametrize("deck", ["benches/stability.sp", "plots/loop_gain.sp", "plots/electrode.sp"])
+def test_loop_benches_take_the_generated_copy(deck):
+    text = (ROOT / deck).read_text()
+    assert ".include spice/jerstat_probed.spice" in text
+    assert ".subckt" not in text

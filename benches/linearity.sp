@@ -90,7 +90,7 @@ set num_threads=1
 save v(re) v(xdut.vdac) v(vdd)
 let k = 0
 while k < 256
-  save v(xdut.t$&k)
+  save v(xdut.xdac.t$&k)
   let k = k + 1
 end
 
@@ -121,7 +121,7 @@ let taps = vector(256)
 let supplies = vector(256)
 let k = 0
 while k < 256
-  let tap_error = (v(xdut.t$&k) - v(vdd) * (29 + k) / 313) * 1e3
+  let tap_error = (v(xdut.xdac.t$&k) - v(vdd) * (29 + k) / 313) * 1e3
   unlet tap_error_mv
   meas tran tap_error_mv find tap_error at=99.95u
   let taps[k] = supply * (29 + k) / 313 + tap_error_mv * 1e-3

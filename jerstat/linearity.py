@@ -98,11 +98,12 @@ def analyse(re, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("sweep", help="sweep file with columns code, re, vdd")
+    parser.add_argument("sweep", help="sweep file with columns code, re (or --column), vdd")
+    parser.add_argument("--column", default="re", help="the swept output's column, re or the core's vdac")
     parser.add_argument("--table", help="also write code, re, dnl, inl, transfer error here")
     args = parser.parse_args(argv)
     try:
-        re, vdd = read_sweep(args.sweep)
+        re, vdd = read_all_codes(args.sweep, args.column)
         result = analyse(re, vdd)
     except SweepError as error:
         print(f"linearity: {error}", file=sys.stderr)

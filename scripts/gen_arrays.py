@@ -59,20 +59,22 @@ class Level:
         self.nfet, self.pfet, self.reason = nfet, pfet, reason
 
 
+# Every finger is a device of its own in the extracted core, which every bench of the macro simulates,
+# so the fingers are as few as the layout allows.
 # Widths grow as 2^(level/2), which gives the lowest gate area for a given path resistance,
-# because level i has 2^(7-i) muxes. Path at mid-rail: 5.1 kohm at tt, 8.5 kohm at ss_hot,
-# 24 kohm at ss_cold (scripts/tree_path.py).
+# because level i has 2^(7-i) muxes. Worst path over the range: 5.3 kohm at tt, 8.7 kohm at ss_hot
+# and 27 kohm at ss_cold (scripts/tree_path.py).
 LEVELS = [
-    Level(Device(2, 0.15, 1), Device(6, 0.35, 2),
+    Level(Device(2, 0.15, 1), Device(6, 0.35, 1),
           "lvt pair at the shortest bins, in every unit cell, so kept smallest"),
-    Level(Device(3, 0.15, 1), Device(8, 0.35, 2), "1.4 times level 0"),
-    Level(Device(4, 0.15, 1), Device(12, 0.35, 2), "twice level 0"),
-    Level(Device(6, 0.15, 2), Device(34, 1, 4),
+    Level(Device(3, 0.15, 1), Device(8, 0.35, 1), "1.4 times level 0"),
+    Level(Device(4, 0.15, 1), Device(12, 0.35, 1), "twice level 0"),
+    Level(Device(6, 0.15, 1), Device(34, 1, 2),
           "An off pfet here sees up to 128 LSB, so l=1: 0.05 nA/um against 8 nA/um at l=0.35 at ff_hot."),
-    Level(Device(8, 0.15, 2), Device(48, 1, 4), "4 times level 0, long pfet"),
-    Level(Device(12, 0.15, 4), Device(68, 1, 8), "5.7 times level 0, long pfet"),
-    Level(Device(16, 0.15, 4), Device(96, 1, 8), "8 times level 0, long pfet"),
-    Level(Device(24, 0.15, 8), Device(136, 1, 16), "11.3 times level 0, long pfet, drives vdac"),
+    Level(Device(8, 0.15, 1), Device(48, 1, 2), "4 times level 0, long pfet"),
+    Level(Device(12, 0.15, 2), Device(68, 1, 4), "5.7 times level 0, long pfet"),
+    Level(Device(16, 0.15, 2), Device(96, 1, 4), "8 times level 0, long pfet"),
+    Level(Device(24, 0.15, 2), Device(136, 1, 4), "11.3 times level 0, long pfet, drives vdac"),
 ]
 
 

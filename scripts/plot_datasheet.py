@@ -31,7 +31,7 @@ SCHEMATIC = re.compile(r"^\* (\w+)$", re.MULTILINE)
 
 CELL_NAMES = {"5000000": "5 Mohm cell", "6000": "6 kohm cell"}
 LOOP_CELLS = {"1": "5 Mohm cell", "2": "6 kohm cell", "3": "dummy electrode, test mode"}
-BLOCKS = {"xota": "ota", "xstring": "string256", "xtree": "dectree", "xmux": "testmux", "xbias": "bias",
+BLOCKS = {"xota": "ota", "string": "string", "tree": "tree", "xmux": "testmux", "xbias": "bias",
           "xbuffer": "codebuf"}
 
 # codes before and after each edge of plots/step.sp, by edge time in us
@@ -394,8 +394,8 @@ def read_noise(out):
     density_nv = [value * 1e9 for value in columns["onoise_spectrum"]]
     if min(density_nv) <= 0:
         raise DatasheetError(f"{run.folder / 'noise_density.txt'}: density not positive")
-    blocks = {BLOCKS.get(name[3:-3], name[3:-3]): value for name, value in run.figures.items()
-              if name.startswith("vn_x") and name.endswith("_nv")}
+    blocks = {BLOCKS[name[3:-3]]: value for name, value in run.figures.items()
+              if name.startswith("vn_") and name.endswith("_nv") and name[3:-3] in BLOCKS}
     return Noise(run, columns["frequency"], density_nv, at_1k_nv, blocks)
 
 

@@ -24,6 +24,8 @@ gen_arrays = load("gen_arrays")
 
 # 1 uA through the path keeps the drop under a millivolt
 PROBE_A = 1e-6
+# the simulator mode of sign-off, which picks a MOS model bin by the width of one finger
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 FIGURE = re.compile(r"^(r_max_kohm|r_mid_kohm)\s*=\s*(\S+)", re.MULTILINE)
 
 
@@ -59,6 +61,7 @@ def path_resistance(corner):
     with tempfile.TemporaryDirectory() as folder:
         spice = Path(folder) / "path.sp"
         spice.write_text(deck(corner))
+        (Path(folder) / ".spiceinit").write_text(SPICE_INIT)
         run = subprocess.run(["ngspice", "-b", spice.name], cwd=folder, capture_output=True, text=True)
     figures = dict(FIGURE.findall(run.stdout))
     if run.returncode != 0 or len(figures) != 2:

@@ -80,3 +80,17 @@ def test_bad_input_fails(name, capsys):
         read_sweep(CASES / name)
     assert main([str(CASES / name)]) == 1
     assert "dnl_max_lsb" not in capsys.readouterr().out
+
+
+def test_core_sweep_reads_its_vdac_column(tmp_path, capsys):
+    lines = (CASES / "raised_100.sweep").read_text().splitlines()
+    header = next(k for k, line in enumerate(lines) if not line.startswith("#"))
+    assert lines[header].split() == ["v-sweep", "code", "re", "vdd"]
+    core = tmp_path / "core.txt"
+    rows = [" ".join(line.split()[1:]) for line in lines[header + 1:]]
+    core.write_text("\n".join(["code vdac vdd"] + rows) + "\n")
+    assert main([str(core), "--column", "vdac"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dnl_max_lsb"]) == pytest.approx(0.5, abs=1e-3)
+    assert printed["inl_worst_code"] == "100"
+    assert main([str(core)]) == 1

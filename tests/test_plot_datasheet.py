@@ -79,7 +79,7 @@ def test_noise_at_1k_and_blocks():
     noise = plot_datasheet.read_noise(CASES / "noise")
     assert noise.at_1k_nv == pytest.approx(141.42)
     assert noise.density_nv[30] == pytest.approx(141.42, abs=0.01)
-    assert noise.blocks == {"ota": 120.0, "string256": 40.0}
+    assert noise.blocks == {"ota": 120.0, "string": 40.0}
 
 
 def test_every_plot_and_the_summary(tmp_path, capsys):
@@ -97,7 +97,7 @@ def test_every_plot_and_the_summary(tmp_path, capsys):
     assert "smallest phase margin 65.5 deg at code 128 into the 5 Mohm cell" in text
     assert "signoff sim plots/plots.toml electrode --corner tt --samples 0" in text
     assert "RE noise at 1 kHz 141.4 nV/rtHz" in text
-    assert "OTA extracted from its layout (capacitance only) and every other block as a schematic (string256)" in text
+    assert "OTA extracted from its layout (capacitance only) and every other block as a schematic (dac)" in text
 
 
 @pytest.mark.parametrize("option, case", [

@@ -18,9 +18,9 @@ NETLIST = """* The cells of bench {bench}
 * ota, extracted by Magic
 .subckt ota vdd vss
 .ends ota
-* string256
-.subckt string256 vdd vss
-.ends string256
+* dac
+.subckt dac vdd vss
+.ends dac
 """
 
 
@@ -127,7 +127,7 @@ def electrode():
 def noise():
     frequencies = [10 ** (index / 10) for index in range(61)]
     densities = [math.sqrt(100e-9 ** 2 + (100e-9 ** 2) * 1000 / f) for f in frequencies]
-    post = {"vn_xota_nv": 120.0, "vn_xstring_nv": 40.0}
+    post = {"vn_xota_nv": 120.0, "vn_string_nv": 40.0}
     folder = run_folder("noise", "noise_density", "tt", {"vn_1k_nv": 141.42}, "tt, 1.8 v, 27 c", post)
     table(folder / "noise_density.txt", ["frequency", "onoise_spectrum"], zip(frequencies, densities))
 

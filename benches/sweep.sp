@@ -21,16 +21,20 @@ vwe we 0 pwl(0 0 10u {vdd/2})
 rtester tp vss 100meg
 ctester tp vss 30p
 
-* code pins through 1 kohm, 2 ns edges: code 0 from power-up, code k from 100 us + k T
-* to 100 us + (k + 1) T, T = 11 us
-vbit0 drive0 0 pulse(0 {vdd} 111u 2n 2n 10.998u 22u)
-vbit1 drive1 0 pulse(0 {vdd} 122u 2n 2n 21.998u 44u)
-vbit2 drive2 0 pulse(0 {vdd} 144u 2n 2n 43.998u 88u)
-vbit3 drive3 0 pulse(0 {vdd} 188u 2n 2n 87.998u 176u)
-vbit4 drive4 0 pulse(0 {vdd} 276u 2n 2n 175.998u 352u)
-vbit5 drive5 0 pulse(0 {vdd} 452u 2n 2n 351.998u 704u)
-vbit6 drive6 0 pulse(0 {vdd} 804u 2n 2n 703.998u 1408u)
-vbit7 drive7 0 pulse(0 {vdd} 1508u 2n 2n 1407.998u 2816u)
+* code pins through 1 kohm, 2 ns edges: code 0 from power-up, code k from
+* first + k hold to first + (k + 1) hold
+.param first = 100u
+.param hold = 11u
+.csparam first = {first}
+.csparam hold = {hold}
+vbit0 drive0 0 pulse(0 {vdd} {first + hold} 2n 2n {hold - 2n} {2 * hold})
+vbit1 drive1 0 pulse(0 {vdd} {first + 2 * hold} 2n 2n {2 * hold - 2n} {4 * hold})
+vbit2 drive2 0 pulse(0 {vdd} {first + 4 * hold} 2n 2n {4 * hold - 2n} {8 * hold})
+vbit3 drive3 0 pulse(0 {vdd} {first + 8 * hold} 2n 2n {8 * hold - 2n} {16 * hold})
+vbit4 drive4 0 pulse(0 {vdd} {first + 16 * hold} 2n 2n {16 * hold - 2n} {32 * hold})
+vbit5 drive5 0 pulse(0 {vdd} {first + 32 * hold} 2n 2n {32 * hold - 2n} {64 * hold})
+vbit6 drive6 0 pulse(0 {vdd} {first + 64 * hold} 2n 2n {64 * hold - 2n} {128 * hold})
+vbit7 drive7 0 pulse(0 {vdd} {first + 128 * hold} 2n 2n {128 * hold - 2n} {256 * hold})
 rpin0 drive0 code0 1k
 rpin1 drive1 code1 1k
 rpin2 drive2 code2 1k
@@ -43,9 +47,10 @@ rtest test_en vss 1k
 
 * A DC sweep of this netlist falls back to gmin stepping at every code, so the
 * codes are stepped in a transient that starts from a 10 us power-up ramp rather
-* than an operating point. Each code is held 11 us, 4.6 time constants of the
-* loop at its slowest (67 kHz at ss_hot), which settles a 1-LSB step to 0.01 LSB,
-* and is sampled just before the next edge.
+* than an operating point. RE is sampled 50 ns before each code's end. The hold
+* of 11 us is 4.6 time constants of the loop at its slowest (67 kHz at ss_hot),
+* which settles a 1-LSB step to 0.01 LSB. The sign-off bench sets each corner's
+* own hold in place of this one.
 * reltol 1e-4 because the default stops Newton up to 1 mV early, a false DNL of 0.2 LSB.
 * trtol 70 keeps the truncation tolerance, which scales with reltol, at its default.
 .option klu reltol=1e-4 trtol=70
@@ -57,14 +62,15 @@ let light = vector(256)
 let heavy = vector(256)
 let supplies = vector(256)
 let codes = vector(256)
+let stop = first + 256 * hold
 
 foreach cell 5000000 6000
   alter rcharge = $cell
-  tran 0.1u 2916u 0 0.5u uic
+  tran 0.1u $&stop 0 0.5u uic
 
   let k = 0
   while k < 256
-    let when = 100e-6 + (k + 1) * 11e-6 - 50e-9
+    let when = first + (k + 1) * hold - 50e-9
     meas tran level find v(re) at=when
     if $cell = 6000
       let heavy[k] = level

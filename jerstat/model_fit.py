@@ -1,7 +1,8 @@
-"""Fit the jerstat Verilog-A model from block runs at one corner, and sweep it against the ideal or the transistors."""
+"""Fit the jerstat Verilog-A model from block runs at one corner, and sweep it through every code."""
 
 import argparse
 import math
+import re
 import resource
 import subprocess
 import sys
@@ -12,15 +13,15 @@ from jerstat.spice_run import Corner, RunError, read_columns, read_figures, run_
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "jerstat.va"
-TOP_LEVEL = ROOT / "spice" / "jerstat.spice"
+SWEEP_DECK = ROOT / "benches" / "sweep.sp"
 
 CODES = 256
 UNITS_BELOW = 29
 UNITS_TOTAL = 313
 
-# RE is read at the end of each code's hold, as in the sweep bench
-HOLD = 11e-6
-FIRST_EDGE = 100e-6
+HOLD_LINE = re.compile(r"^\.param hold = \S+$", re.MULTILINE)
+TOP_INCLUDE = re.compile(r"^\.include spice/jerstat\.spice\n", re.MULTILINE)
+DUT_LINE = re.compile(r"^xdut (.+) jerstat$", re.MULTILINE)
 
 
 class FitError(Exception):
@@ -385,109 +386,30 @@ rusage all
 .end
 """
 
-# Code pins through 1 kohm with 2 ns edges, as in the sweep bench: code 0 from power-up,
-# code k from 100 us + k T to 100 us + (k + 1) T, T = 11 us
-STIMULUS = """\
-vvdd vdd 0 pwl(0 0 10u {vdd})
-vvss vss 0 0
-ibias vdd ibias pwl(0 0 10u 1u)
-rbias vdd ibias 1g
+# The model steps through the codes with the sweep bench's own deck
 
-rsolution ce re 54
-cline re vss 85f
-cdouble re we 432p
-rcharge re we 5meg
-vwe we 0 pwl(0 0 10u {half})
-
-rtester tp vss 100meg
-ctester tp vss 30p
-
-vbit0 drive0 0 pulse(0 {vdd} 111u 2n 2n 10.998u 22u)
-vbit1 drive1 0 pulse(0 {vdd} 122u 2n 2n 21.998u 44u)
-vbit2 drive2 0 pulse(0 {vdd} 144u 2n 2n 43.998u 88u)
-vbit3 drive3 0 pulse(0 {vdd} 188u 2n 2n 87.998u 176u)
-vbit4 drive4 0 pulse(0 {vdd} 276u 2n 2n 175.998u 352u)
-vbit5 drive5 0 pulse(0 {vdd} 452u 2n 2n 351.998u 704u)
-vbit6 drive6 0 pulse(0 {vdd} 804u 2n 2n 703.998u 1408u)
-vbit7 drive7 0 pulse(0 {vdd} 1508u 2n 2n 1407.998u 2816u)
-rpin0 drive0 code0 1k
-rpin1 drive1 code1 1k
-rpin2 drive2 code2 1k
-rpin3 drive3 code3 1k
-rpin4 drive4 code4 1k
-rpin5 drive5 code5 1k
-rpin6 drive6 code6 1k
-rpin7 drive7 code7 1k
-rtest test_en vss 1k
-"""
-
-SWEEP_CONTROL = """\
-.control
-set num_threads=1
-save v(re) v(vdd)
-let levels = vector(256)
-let supplies = vector(256)
-let codes = vector(256)
-tran 0.1u 2916u 0 0.5u uic
-let k = 0
-while k < 256
-  let when = {first_edge} + (k + 1) * {hold} - 50e-9
-  meas tran level find v(re) at=when
-  meas tran supply find v(vdd) at=when
-  let levels[k] = level
-  let supplies[k] = supply
-  let codes[k] = k
-  let k = k + 1
-end
-setplot new
-let code = codes
-let re = levels
-let vdd = supplies
-setscale code
-set wr_vecnames
-set wr_singlescale
-wrdata sweep.txt code re vdd
-rusage all
-.endc
-
-.end
-"""
-
-MODEL_DECK = """\
-jerstat Verilog-A model, 256 codes into the 5 Mohm cell
-
-{card}
-nmodel vdd vss code0 code1 code2 code3 code4 code5 code6 code7 test_en ibias ce re tp jerstat_model
-
-""" + STIMULUS + """
-.option temp={temp}
-
-.control
-pre_osdi {osdi}
-.endc
-""" + SWEEP_CONTROL
-
-# Each code is held 11 us, 4.6 time constants of the loop at its slowest corner.
-# reltol 1e-4 because the default stops Newton up to 1 mV early; trtol 70 keeps the truncation
-# tolerance, which scales with reltol, at its default.
-TRANSISTOR_DECK = """\
-jerstat transistors, 256 codes into the 5 Mohm cell
-
-.include {header}
-.include {netlist}
-.include {top}
-
-xdut vdd vss code0 code1 code2 code3 code4 code5 code6 code7 test_en ibias ce re tp jerstat
-
-""" + STIMULUS + """
-.option klu reltol=1e-4 trtol=70
-
-""" + SWEEP_CONTROL
+def replace_once(pattern, replacement, text, what):
+    text, count = pattern.subn(lambda match: match.expand(replacement), text)
+    if count != 1:
+        raise FitError(f"{SWEEP_DECK.name}: {count} {what} lines, expected one")
+    return text
 
 
-def stimulus_values(vdd):
-    return {"vdd": f"{vdd:.10g}", "half": f"{vdd / 2:.10g}", "first_edge": f"{FIRST_EDGE:.6g}",
-            "hold": f"{HOLD:.6g}"}
+def sweep_deck(hold=None):
+    """The sweep bench's deck, with each code held hold seconds in place of its own default."""
+    text = SWEEP_DECK.read_text()
+    if hold is not None:
+        text = replace_once(HOLD_LINE, f".param hold = {hold * 1e6:.6g}u", text, "hold")
+    return text
+
+
+def model_deck(text, parameters, osdi, corner):
+    """The sweep deck with the fitted model in place of the circuit, at the corner's supply and temperature."""
+    text = replace_once(TOP_INCLUDE, "", text, "top-level include")
+    text = replace_once(DUT_LINE, r"nmodel \1 jerstat_model", text, "circuit")
+    title, rest = text.split("\n", 1)
+    return (f"{title}, Verilog-A model\n\n{parameters.model_card()}.param vdd = {corner.vdd:.10g}\n"
+            f".option temp={corner.temp:g}\n\n.control\npre_osdi {osdi}\n.endc\n{rest}")
 
 
 # Block runs and the fit
@@ -554,22 +476,14 @@ def worst(values):
     return index, values[index]
 
 
-def run_model(corner, folder, parameters, osdi, cpu):
-    deck = MODEL_DECK.format(card=parameters.model_card(), osdi=osdi, temp=corner.temp,
-                             **stimulus_values(corner.vdd))
+def run_model(corner, folder, parameters, osdi, cpu, hold=None):
+    deck = model_deck(sweep_deck(hold), parameters, osdi, corner)
     _, cpu["model"] = run_deck(folder, "model", deck, kit=False)
     return read_sweep(folder / "model" / "sweep.txt")
 
 
-def run_transistors(corner, folder, cpu):
-    deck = TRANSISTOR_DECK.format(header=corner.header, netlist=corner.netlist, top=TOP_LEVEL,
-                                  **stimulus_values(corner.vdd))
-    _, cpu["transistors"] = run_deck(folder, "transistors", deck)
-    return read_sweep(folder / "transistors" / "sweep.txt")
-
-
-def report(parameters, model_re, model_vdd, transistor_re=None):
-    lines = [
+def parameter_lines(parameters):
+    return [
         f"n_low = {parameters.n_low:.5f}",
         f"n_total = {parameters.n_total:.5f}",
         f"vos_p_mv = {parameters.vos_p * 1e3:.4f}",
@@ -585,22 +499,17 @@ def report(parameters, model_re, model_vdd, transistor_re=None):
         f"i_source_ma = {parameters.i_source * 1e3:.4f}",
         f"i_sink_ma = {parameters.i_sink * 1e3:.4f}",
     ]
+
+
+def report(parameters, model_re, model_vdd):
     code, value = worst(transfer_errors(model_re, model_vdd))
-    lines += [f"transfer_error_max_lsb = {abs(value):.4f}", f"transfer_error_worst_code = {code}",
-              f"transfer_error_worst_signed_lsb = {value:.4f}"]
-    if transistor_re is not None:
-        differences = [(model - real) * 1e3 for model, real in zip(model_re, transistor_re)]
-        code, value = worst(differences)
-        lines += [f"error_max_mv = {abs(value):.4f}", f"error_worst_code = {code}",
-                  f"error_worst_signed_mv = {value:.4f}"]
-    return lines
+    return parameter_lines(parameters) + [f"transfer_error_max_lsb = {abs(value):.4f}",
+                                          f"transfer_error_worst_code = {code}",
+                                          f"transfer_error_worst_signed_lsb = {value:.4f}"]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--transistors", action="store_true",
-                        help="also sweep the whole circuit and print error_max_mv")
-    args = parser.parse_args(argv)
+    argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(argv)
     try:
         corner = Corner.from_environment()
         folder = corner.folder
@@ -609,10 +518,7 @@ def main(argv=None):
         (folder / "jerstat_model.params").write_text(parameters.model_card())
         osdi = compile_model(folder)
         model_re, model_vdd = run_model(corner, folder, parameters, osdi, cpu)
-        transistor_re = None
-        if args.transistors:
-            transistor_re, _ = run_transistors(corner, folder, cpu)
-        lines = report(parameters, model_re, model_vdd, transistor_re)
+        lines = report(parameters, model_re, model_vdd)
     except (FitError, RunError, OSError) as error:
         print(f"model_fit: {error}", file=sys.stderr)
         return 1

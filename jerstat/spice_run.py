@@ -27,6 +27,7 @@ class Corner:
     netlist: Path
     vdd: float
     temp: float
+    name: str = ""
 
     @classmethod
     def from_environment(cls, environ=None):
@@ -41,7 +42,7 @@ class Corner:
         except ValueError:
             raise RunError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
         return cls(Path(environ["SIGNOFF_DIR"]), Path(environ["SIGNOFF_HEADER"]),
-                   Path(environ["SIGNOFF_NETLIST"]), vdd, temp)
+                   Path(environ["SIGNOFF_NETLIST"]), vdd, temp, environ.get("SIGNOFF_CORNER", ""))
 
 
 def figures_in(text):

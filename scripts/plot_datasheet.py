@@ -26,6 +26,9 @@ SIZE_INCHES = (600 / 90, 400 / 90)
 DPI = 90
 
 CIRCUIT = re.compile(r"^Circuit: \* run at (.+)$", re.MULTILINE)
+COMMAND_TIME = re.compile(r"^[\w.-]+: [0-9.]+ CPU seconds\b", re.MULTILINE)
+HEADER_TEMP = re.compile(r"^\.temp (\S+)$", re.MULTILINE)
+HEADER_VDD = re.compile(r"^\.param vdd=(\S+)$", re.MULTILINE)
 EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic$", re.MULTILINE)
 SCHEMATIC = re.compile(r"^\* (\w+)$", re.MULTILINE)
 
@@ -85,6 +88,14 @@ def conditions_of(log):
     return re.sub(r"(-?[0-9.]+) c\b", r"\1 C", text)
 
 
+def conditions_of_header(header, corner):
+    """A command bench's conditions, from the corner header that signoff gave it."""
+    temp, vdd = HEADER_TEMP.search(header), HEADER_VDD.search(header)
+    if not (temp and vdd):
+        return "conditions not in the header"
+    return f"{corner}, {float(vdd.group(1)):g} V, {float(temp.group(1)):g} C"
+
+
 def find_run(out, bench):
     """The one corner folder of BENCH under a signoff sim --out folder, with the figures of its logs."""
     out = Path(out)
@@ -95,12 +106,23 @@ def find_run(out, bench):
     if len(corners) != 1:
         raise DatasheetError(f"{bench_folder}: {len(corners)} corner folders, expected one")
     folder = corners[0]
-    log_path = folder / "run.log"
-    if not log_path.is_file():
-        raise DatasheetError(f"{folder}: no run.log")
-    log = log_path.read_text(errors="replace")
-    if "Total elapsed time" not in log:
-        raise DatasheetError(f"{log_path}: ngspice did not finish")
+
+    # a deck leaves run.log, a command bench command.log beside the header it was given
+    log_path, command_path, header = folder / "run.log", folder / "command.log", folder / "header.spice"
+    if log_path.is_file():
+        log = log_path.read_text(errors="replace")
+        if "Total elapsed time" not in log:
+            raise DatasheetError(f"{log_path}: ngspice did not finish")
+        conditions = conditions_of(log)
+    elif command_path.is_file():
+        log = command_path.read_text(errors="replace")
+        if not COMMAND_TIME.search(log):
+            raise DatasheetError(f"{command_path}: the command did not finish")
+        if not header.is_file():
+            raise DatasheetError(f"{folder}: no header.spice, so the conditions are not known")
+        conditions = conditions_of_header(header.read_text(errors="replace"), folder.name)
+    else:
+        raise DatasheetError(f"{folder}: no run.log or command.log")
     figures = figures_in(log)
     post = folder / "post.log"
     if post.is_file():
@@ -113,7 +135,7 @@ def find_run(out, bench):
     cards = netlist.read_text(errors="replace")
     extracted = tuple(sorted(EXTRACTED.findall(cards)))
     schematics = tuple(sorted(set(SCHEMATIC.findall(cards)) - set(extracted)))
-    return Run(out, bench, folder.name, folder, conditions_of(log), figures, log, extracted, schematics)
+    return Run(out, bench, folder.name, folder, conditions, figures, log, extracted, schematics)
 
 
 def read_columns(path, names):

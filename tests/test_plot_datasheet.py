@@ -44,6 +44,8 @@ def test_transfer_errors_in_both_cells():
     transfer = plot_datasheet.read_transfer(CASES / "sweep")
     assert plot_datasheet.worst(transfer.error_lsb(transfer.light)) == (100, pytest.approx(0.25, abs=1e-6))
     assert plot_datasheet.worst(transfer.error_lsb(transfer.heavy)) == (200, pytest.approx(-0.5, abs=1e-6))
+    assert transfer.run.conditions == "tt, 1.8 V, 27 C"
+    assert transfer.run.figure("dnl_max_lsb") == 0.25
 
 
 def test_worst_step_edge_and_its_band():
@@ -101,6 +103,7 @@ def test_every_plot_and_the_summary(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("option, case", [
+    ("--sweep", "sweep_unfinished"),
     ("--step", "step_missing"),
     ("--step", "step_garbled"),
     ("--step", "step_disagrees"),

@@ -28,7 +28,7 @@ about = "offset"
 
 [[spec]]
 name = "model_agreement"
-figure = "model.error_max_mv"
+figure = "sweep.model_error_max_mv"
 max = 2.0
 unit = "mV"
 about = "model against transistors"

@@ -37,6 +37,16 @@ def run_folder(out, bench, corner, figures, conditions, post=None):
     return folder
 
 
+def command_folder(out, bench, corner, figures, vdd, temp):
+    folder = HERE / out / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"{name} = {value}" for name, value in figures.items()] + [f"{bench}: 1.0 CPU seconds"]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+    (folder / "header.spice").write_text(f"* {corner}\n.option seed=1\n.temp {temp}\n.param vdd={vdd}\n")
+    (folder / "cells.spice").write_text(NETLIST.format(bench=bench))
+    return folder
+
+
 def table(path, names, rows):
     lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -54,8 +64,13 @@ def sweep():
         light = ideal(code) + (0.25 * lsb if code == 100 else 0)
         heavy = ideal(code) - (0.5 * lsb if code == 200 else 0)
         rows.append((code, code, light, VDD, heavy))
-    folder = run_folder("sweep", "sweep", "tt", {"dnl_max_lsb": 0.25, "inl_max_lsb": 0.25}, "tt, 1.8 v, 27 c")
+    folder = command_folder("sweep", "sweep", "tt", {"dnl_max_lsb": 0.25, "inl_max_lsb": 0.25}, VDD, 27)
     table(folder / "sweep.txt", ["code", "code", "re", "vdd", "re_6k"], rows)
+
+    # a command that stopped before printing its time
+    shutil.copytree(HERE / "sweep", HERE / "sweep_unfinished", dirs_exist_ok=True)
+    log = HERE / "sweep_unfinished" / "spec" / "sweep" / "tt" / "command.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if "CPU seconds" not in line) + "\n")
 
 
 def step():

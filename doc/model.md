@@ -19,7 +19,9 @@ The parameters are fitted at each corner by `python3 -m jerstat.model_fit`, whic
 
 The defaults in the source are these tt values. The test mux keeps its design values, and the per-code `tap_error_K` parameters (in string units, written by `scripts/gen_tap_error.py`) are zero unless a mismatch draw sets them. The DC operating point of the follower can land on the unstable class-AB state, so the loop-gain run checks that the input and output agree within 10 mV and the fit fails otherwise.
 
-Two command benches judge the model. `model_fit` fits and then steps the model through all 256 codes into the 5 Mohm cell with the sweep bench's stimulus, and prints its transfer_error_max_lsb against VDD (29 + k)/313. That figure is the project's row model_transfer (at most 1 LSB), so a circuit fault that moves a parameter fails a short bench. `model` also runs the transistor sweep into the same cell and prints error_max_mv, the largest difference in RE between model and transistors over the codes (locked row model_agreement, at most 2 mV).
+Two command benches judge the model. `model_fit` fits and then steps the model through all 256 codes with the sweep bench's own deck, and prints its transfer_error_max_lsb against VDD (29 + k)/313 in the 5 Mohm cell. That figure is the project's row model_transfer (at most 1 LSB), so a circuit fault that moves a parameter fails a short bench. The `sweep` bench runs the transistor sweep into both cells once for the linearity and load rows, fits the model at the same corner, steps it through the same deck with the same hold, and prints model_error_max_mv, the largest difference in RE between model and transistors over the codes of the 5 Mohm cell (locked row model_agreement, at most 2 mV). Model and transistors are both read at the end of each code's hold.
+
+The table below comes from the earlier `model` bench, which ran its own transistor sweep into the 5 Mohm cell with 11 us a code.
 
 | corner | model transfer error | model against transistors | CPU, model_fit | CPU, model |
 |---|---|---|---|---|

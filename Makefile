@@ -77,10 +77,11 @@ signoff: layout
 CROSSINGS := ff_hot_low_vdd,ff_cold_high_vdd,ss_cold_low_rc,ff_hot_high_rc
 # A missed row must not stop the rest, so the table shows every figure and marks the misses.
 crossings: layout
-	-signoff sim crossings/crossings.toml settle cmsweep stability startup --corner $(CROSSINGS) \
+	-signoff sim crossings/crossings.toml settle stability startup --corner $(CROSSINGS) \
 		--samples 0 -j 8 --out build/crossings/benches
+	-signoff sim crossings/ota.toml cmsweep --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/ota
 	-signoff sim crossings/crossings.toml sweep --corner ff_hot_low_vdd --samples 0 --out build/crossings/sweep
-	$(PYTHON) scripts/crossings_table.py build/crossings/benches build/crossings/sweep \
+	$(PYTHON) scripts/crossings_table.py build/crossings/benches build/crossings/ota build/crossings/sweep \
 		--run "make crossings at commit $$(git rev-parse --short HEAD), the OTA extracted and every other block a schematic" \
 		> doc/crossings.md
 

@@ -1,5 +1,7 @@
 jerstat OTA as a follower over the input common-mode range, 5 Mohm cell
 
+.include spice/bias.spice
+
 xbias vdd vss ibias tail_n tail_p fold_p cascode_p cascode_n classab_p classab_n bias
 xota vdd vss inp re ce tail_n tail_p fold_p cascode_p cascode_n classab_p classab_n ota
 

@@ -33,11 +33,13 @@ def limits(paths):
 
 
 def figures_of(folder):
-    """Return {name: value} from the run.log and post.log of one run folder."""
+    """Return {name: value} from the run.log and post.log of a deck's run folder, or a command's command.log."""
     values = {}
     logs = [folder / "run.log", folder / "post.log"]
     if not logs[0].is_file():
-        raise TableError(f"{folder}: no run.log")
+        logs = [folder / "command.log"]
+    if not logs[0].is_file():
+        raise TableError(f"{folder}: no run.log or command.log")
     for log in logs:
         if not log.is_file():
             continue
@@ -127,7 +129,7 @@ def main(argv=None):
     parser.add_argument("out", nargs="+", help="--out folders of signoff sim runs")
     parser.add_argument("--run", required=True, help="what made the runs, for the text")
     parser.add_argument("--config", action="append",
-                        default=["signoff/jerstat.limits.toml", "signoff/jerstat.toml"])
+                        default=["signoff/jerstat.limits.toml", "signoff/jerstat.toml", "signoff/ota.toml"])
     args = parser.parse_args(argv)
     try:
         table = render(runs(args.out), limits(args.config))

@@ -5,6 +5,9 @@ CONFIG := signoff/jerstat.toml
 CORNER ?= tt
 SIM = signoff sim $(CONFIG)
 
+# every simulation reads the drawn blocks as extracted, so their layouts come first
+LAYOUTS := build/gds/ota.gds $(if $(wildcard layout/dac.py),build/gds/dac.gds)
+
 .PHONY: all gmid sweep bench seq flow linearity-check model-inl test pytest layout signoff crossings plots clean
 
 all: test
@@ -14,7 +17,7 @@ gmid:
 	$(PYTHON) scripts/gmid.py
 
 # main job: the 256-code sweep at one corner, its figures and the DNL and INL plot
-sweep:
+sweep: $(LAYOUTS)
 	$(SIM) sweep --corner $(CORNER) --samples 0
 	$(PYTHON) -m jerstat.linearity build/signoff/jerstat.sim.sweep/spec/sweep/$(CORNER)/sweep.txt \
 		--table build/linearity_$(CORNER).csv
@@ -31,7 +34,7 @@ CHECK_OUT := build/linearity_check
 LAST_SEED = $(shell printf '%s\n' $(SEEDS) 2 | sort -n | tail -n 1)
 FULL_AT = $(foreach n,1 2 3,$(if $(word $(n),$(SEEDS)),--at full_seed$(n)=$(word $(n),$(SEEDS))))
 
-linearity-check:
+linearity-check: $(LAYOUTS)
 	@test -n "$(SEEDS)" || { $(PYTHON) -m jerstat.composite --largest-steps $(LINEARITY_RUN); \
 		echo "linearity-check: no seeds, run the 30 samples or give SEEDS" >&2; exit 1; }
 	@test -z "$(word 4,$(SEEDS))" || { echo "linearity-check: at most three seeds" >&2; exit 1; }
@@ -50,7 +53,7 @@ model-inl:
 	$(PYTHON) -m jerstat.model_inl --draws $(DRAWS) --seed $(SEED) --jobs 2 --out build/model_inl
 
 # one bench at one corner while designing: make bench BENCH=settle CORNER=ss_hot
-bench:
+bench: $(LAYOUTS)
 	$(SIM) $(BENCH) --corner $(CORNER)
 
 # the sequencer's Icarus benches, and its OpenROAD flow at the slow and fast corners
@@ -64,19 +67,26 @@ flow:
 pytest:
 	$(PYTHON) -m pytest -q
 
-# the OTA's layout, drawn by a gdstk script, into build/gds/ota.gds
-layout:
+# the drawn blocks, each from its gdstk script into build/gds
+layout: $(LAYOUTS)
+
+build/gds/ota.gds: layout/ota.py
 	$(PYTHON) layout/ota.py
 
-signoff: layout
-	signoff run $(CONFIG)
+build/gds/dac.gds: layout/dac.py scripts/gen_arrays.py
+	$(PYTHON) layout/dac.py
+
+# the drawn blocks' own configurations first, because they take minutes and the macro's takes hours
+signoff: $(LAYOUTS)
 	signoff run signoff/ota.toml
+	signoff run signoff/dac.toml
+	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossings outside CI, then the sweep at ff, 1.62 V, 125 C
 # for the load row; the table goes to doc/crossings.md
 CROSSINGS := ff_hot_low_vdd,ff_cold_high_vdd,ss_cold_low_rc,ff_hot_high_rc
 # A missed row must not stop the rest, so the table shows every figure and marks the misses.
-crossings: layout
+crossings: $(LAYOUTS)
 	-signoff sim crossings/crossings.toml settle stability startup --corner $(CROSSINGS) \
 		--samples 0 -j 8 --out build/crossings/benches
 	-signoff sim crossings/ota.toml cmsweep --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/ota
@@ -95,8 +105,9 @@ STEP_CORNER ?= ss_hot
 LOOP_CORNER ?= ss_cold
 NOISE_CORNERS ?= tt ff_hot
 PLOT_RUNS := sweep/tt step/$(STEP_CORNER) loop_gain/$(LOOP_CORNER) electrode/tt $(NOISE_CORNERS:%=noise_density/%)
-CIRCUIT := $(wildcard spice/*.spice) layout/ota.py signoff/jerstat.toml plots/plots.toml
-deck_of = $(if $(filter sweep,$(1)),benches/sweep.sp,plots/$(1).sp)
+CIRCUIT := $(wildcard spice/*.spice layout/*.py) signoff/jerstat.toml plots/plots.toml
+SWEEP_BENCH := benches/sweep.sp jerstat/sweep.py jerstat/model_fit.py model/jerstat.va
+deck_of = $(if $(filter sweep,$(1)),$(SWEEP_BENCH),plots/$(1).sp)
 
 plots: $(PLOT_RUNS:%=$(PLOTS)/%/done) doc/ota_layout.png
 	$(PYTHON) -m jerstat.linearity $(PLOTS)/sweep/tt/spec/sweep/tt/sweep.txt --table $(PLOTS)/linearity_tt.csv
@@ -109,12 +120,9 @@ plots: $(PLOT_RUNS:%=$(PLOTS)/%/done) doc/ota_layout.png
 
 # signoff sim empties its --out folder first, so the stamp is written after it
 .SECONDEXPANSION:
-$(PLOTS)/%/done: $$(call deck_of,$$(firstword $$(subst /, ,$$*))) $(CIRCUIT) | build/gds/ota.gds
+$(PLOTS)/%/done: $$(call deck_of,$$(firstword $$(subst /, ,$$*))) $(CIRCUIT) | $(LAYOUTS)
 	$(PLOT_SIM) $(firstword $(subst /, ,$*)) --corner $(lastword $(subst /, ,$*)) --samples 0 --out $(PLOTS)/$*
 	touch $@
-
-build/gds/ota.gds: layout/ota.py
-	$(PYTHON) layout/ota.py
 
 doc/ota_layout.png: layout/ota.py scripts/plot_layout.py | build/gds/ota.gds
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/ota.gds $@

@@ -86,7 +86,7 @@ The test sequencer `jerstat_seq` has its own page, Test sequencer, with its desi
 
 ## Verilog-A model
 
-`model/jerstat.va` models the whole macro with the ports of `jerstat` for ngspice through OpenVAF, with its parameters fitted from block runs at each corner. The page "Verilog-A model" describes its equations, the fit, both model benches and the INL over 1,000 mismatch draws that `make model-inl` runs.
+`model/jerstat.va` models the whole macro with the ports of `jerstat` for ngspice through OpenVAF, with its parameters fitted from block runs at each corner. The page "Verilog-A model" describes its equations, the fit, how the `model_fit` and `sweep` benches judge it, and the INL over 1,000 mismatch draws that `make model-inl` runs.
 
 ## CPU time
 
@@ -119,10 +119,10 @@ The same benches took 224.8 CPU minutes in the run of commit 1f2d69e and 205.4 i
 
 | command | what it does |
 |---|---|
-| `make sweep` | the main job: both 256-code sweeps at tt (`CORNER=ss_cold` for another corner), their DNL, INL, transfer and load figures, and `doc/linearity_tt.png` |
-| `make test` | the tests: pytest, the OTA layout, then `signoff run` on `signoff/jerstat.toml` and `signoff/ota.toml` |
+| `make sweep` | the main job: both 256-code sweeps at tt (`CORNER=ss_cold` for another corner), their DNL, INL, transfer and load figures, the fitted model's error against them, and `doc/linearity_tt.png` |
+| `make test` | the tests: pytest, the layouts, then `signoff run` on `signoff/ota.toml`, `signoff/dac.toml` and `signoff/jerstat.toml` |
 | `make bench BENCH=settle CORNER=ss_hot` | one bench at one corner while designing |
-| `make layout` | the OTA's GDS, into `build/gds/ota.gds` |
+| `make layout` | the GDS of each drawn block from its script in `layout/`, into `build/gds`. Every target that simulates draws a missing or outdated layout first |
 | `make crossings` | each block's shortest bench at the four crossings, into `doc/crossings.md` |
 | `make -j2 plots` | the datasheet's curves in `doc/` from the plot benches and the sweep, outside CI, with the figures behind them in `build/plots/summary.txt`. A run is redone only when its deck or the circuit changes |
 | `make linearity-check` | the composite INL against the full 256-code loop for the three samples with the largest offset step, after a 30-sample run |

@@ -55,7 +55,7 @@ The DNL and INL at tt, from the same run:
 
 ![DNL and INL at tt](doc/linearity_tt.png)
 
-Each code is held 11 us in the sweep, 4.6 time constants of the loop at its slowest corner, so what is left above code 150 is the microvolt resolution of the readings.
+In that run each code was held 11 us, 4.6 time constants of the loop at its slowest corner, so what is left above code 150 is the microvolt resolution of the readings.
 
 ## Layout of the OTA
 
@@ -114,6 +114,8 @@ The same CI run took 232.9 CPU minutes of simulation, against the plan's budget 
 | total | 80 | 232.9 |
 
 The same benches took 224.8 CPU minutes in the run of commit 1f2d69e and 205.4 in that of commit 673ec9e, so the times vary by about 15% from run to run on this machine, and eight runs at once make each slower than it is alone. Every run has stayed inside the budget, but this one left only 7 minutes, so a slower run could go over. The levers are the test-mode bench's normal-mode half (16 codes of 20 us) and the model bench's transistor sweep, which holds each code as long as the sweep bench does. On two cores a run would take about two hours of wall time, at CI's limit of 120 minutes. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
+
+Since that run the sweep bench has taken over the model's comparison, so the transistor sweep runs once a corner, and it holds each code 4.6 time constants of the loop at its own corner (8.2 us at tt, 8.4 us at ss_cold, 11 us at ss_hot and 8 us at ff_hot). The shorter hold saves little, because most of a sweep's Newton iterations fall in the few microseconds after each code edge. At tt with the 90 kohm DAC core it cut them by 6% (108,853 against 116,100), and the whole bench took 1,256 CPU seconds in a `signoff sim` run. cmsweep now runs in the OTA's configuration at the same cost as before, because it has always simulated only the OTA and the bias block, and every point of its DC sweep falls back to gmin stepping (256,799 Newton iterations at tt).
 
 ## Running it
 

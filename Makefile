@@ -6,7 +6,7 @@ CORNER ?= tt
 SIM = signoff sim $(CONFIG)
 
 # every simulation reads the drawn blocks as extracted, so their layouts come first
-LAYOUTS := build/gds/ota.gds $(if $(wildcard layout/dac.py),build/gds/dac.gds)
+LAYOUTS := build/gds/ota.gds build/gds/dac.gds
 
 .PHONY: all gmid sweep bench seq flow linearity-check model-inl test pytest layout signoff crossings plots clean
 

@@ -5,10 +5,10 @@ jerstat OTA as a follower over the input common-mode range, 5 Mohm cell
 xbias vdd vss ibias tail_n tail_p fold_p cascode_p cascode_n classab_p classab_n bias
 xota vdd vss inp re ce tail_n tail_p fold_p cascode_p cascode_n classab_p classab_n ota
 
-* supply and bias
-vvdd vdd 0 {vdd}
+* supply and bias, ramped up in 10 us
+vvdd vdd 0 pwl(0 0 10u {vdd})
 vvss vss 0 0
-ibias vdd ibias 1u
+ibias vdd ibias pwl(0 0 10u 1u)
 rbias vdd ibias 1g
 
 * cell
@@ -16,10 +16,11 @@ rsolution ce re 54
 cline re vss 85f
 cdouble re we 432p
 rcharge re we 5meg
-vwe we 0 {vdd/2}
+vwe we 0 pwl(0 0 10u {vdd/2})
 
-* input from 0.15 V to VDD - 0.15 V through the tree's path resistance
-vsweep fraction 0 0
+* input from 0.15 V to VDD - 0.15 V through the tree's path resistance, held at the low end
+* until 60 us, then ramped in 1 ms
+vsweep fraction 0 pwl(0 0 60u 0 1060u 1)
 bsource source 0 v = 0.15 + v(fraction) * (v(vdd) - 0.3)
 rpath source inp 60k
 cpath inp vss 0.5p
@@ -45,23 +46,29 @@ xcopy_n_minus meter_n_minus copy_inn copy_common_n vss sky130_fd_pr__nfet_01v8_l
 xcopy_p_plus meter_p_plus copy_inp copy_common_p copy_common_p sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xcopy_p_minus meter_p_minus copy_inn copy_common_p copy_common_p sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
+* A DC sweep falls back to gmin stepping at every point here (about 1,000 Newton iterations a
+* point), so the input is ramped slowly in a transient instead, 30 times cheaper. The 1 ms ramp
+* reads the overlap 3 mV to 7 mV narrower than the DC sweep did (722 against 725 mV at tt, 267
+* against 274 mV at ss_cold). A ramp up and down read the same at tt, so that is not lag.
 .control
 set num_threads=1
-save v(inp) v(re) i(vmeter_n_plus) i(vmeter_n_minus) i(vmeter_p_plus) i(vmeter_p_minus)
-dc vsweep 0 1 0.004
+save v(inp) v(re) v(fraction) i(vmeter_n_plus) i(vmeter_n_minus) i(vmeter_p_plus) i(vmeter_p_minus)
+tran 1u 1060u 0 1u uic
 
 * pair currents, not tail currents: an idle tail still carries the steered current
 let npair = abs(i(vmeter_n_plus)) + abs(i(vmeter_n_minus))
 let ppair = abs(i(vmeter_p_plus)) + abs(i(vmeter_p_minus))
-let nshare = npair / vecmax(npair)
-let pshare = ppair / vecmax(ppair)
-meas dc n_on_v find v(inp) when nshare=0.5 rise=1
-meas dc p_off_v find v(inp) when pshare=0.5 fall=1
+meas tran n_top max npair from=60u to=1060u
+meas tran p_top max ppair from=60u to=1060u
+let nshare = npair / n_top
+let pshare = ppair / p_top
+meas tran n_on_v find v(inp) when nshare=0.5 rise=1 from=60u
+meas tran p_off_v find v(inp) when pshare=0.5 fall=1 from=60u
 let overlap = (p_off_v - n_on_v) * 1000
 echo "overlap_mv = $&overlap"
 
 let follow = abs(v(re) - v(inp)) * 1000
-let worst = vecmax(follow)
+meas tran worst max follow from=60u to=1060u
 echo "follower_error_max_mv = $&worst"
 rusage all
 .endc

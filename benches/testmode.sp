@@ -103,6 +103,10 @@ sbench7 bench_drive7 code7 mode 0 from_bench
 btest_en test_drive 0 v = v(vdd) * v(tester_test_en)
 rtest_en test_drive test_en 1k
 
+
+* KLU, because the extracted core makes the matrix too large for the default solver. This
+* run takes no operating point, which KLU can miss on this netlist.
+.option klu
 .control
 set num_threads=1
 save v(tp) v(re) v(vdd)

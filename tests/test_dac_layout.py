@@ -1,7 +1,9 @@
-"""The DAC core's unit array: every unit once, neighbouring taps in neighbouring cells."""
+"""The DAC core's drawing: every unit once, neighbouring taps in neighbouring cells, exactly the netlist's
+fingers and no others."""
 
 import importlib.util
 import sys
+from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,3 +48,45 @@ def test_heads_meet_their_neighbours():
             unit = dac.unit_at(row, cell)
             if previous is not None and unit is not None:
                 assert dac.heads(row, cell - 1)[1] == dac.heads(row, cell)[0]
+
+
+def test_fingers_are_the_netlists():
+    """One drawn finger for each finger of the netlist, of the same size: 1,124 in all."""
+    wanted = Counter()
+    for level, sizes in enumerate(dac.LEVELS):
+        muxes = dac.TAPS >> (level + 1)
+        for kind, device in (("n", sizes.nfet), ("p", sizes.pfet)):
+            key = (level, kind, round(device.width / device.fingers, 3), device.length)
+            wanted[key] += 2 * muxes * device.fingers
+    art = dac.build()
+    drawn = Counter((level, kind, round(width, 3), length) for level, kind, width, length in art.fingers)
+    assert drawn == wanted
+    assert sum(drawn.values()) == 1124
+
+
+def test_level0_gates_only_in_tap_cells():
+    gates = [(row, cell) for row, cell in cells() if dac.tap_of(row, cell) is not None]
+    assert len(gates) == dac.TAPS
+
+
+def test_pairs_share_a_row_and_have_their_own_tracks():
+    for row in range(dac.TAP_ROW0, dac.TAP_ROW0 + dac.TAP_SLICES):
+        tracks = set()
+        for pair in range(dac.PAIRS):
+            a, b = dac.pair_cells(row, pair)
+            assert b == a + 1
+            taps = sorted(dac.tap_of(row, cell) for cell in (a, b))
+            assert taps[0] % 2 == 0 and taps[1] == taps[0] + 1
+            assert (taps[0] % dac.ROW_UNITS) // 2 == pair
+            tracks.add(dac.track_y(dac.pair_track(row, pair)))
+        assert len(tracks) == dac.PAIRS
+
+
+def test_gate_tracks_keep_clear_of_the_bodies():
+    body_top = dac.RES_Y + dac.UNIT_WIDTH
+    next_body = dac.ROW_H + dac.RES_Y
+    for y in dac.GATE_TRACKS:
+        assert y - dac.LANE_W / 2 - body_top >= dac.BODY_CLEARANCE - 1e-9
+        assert next_body - (y + dac.LANE_W / 2) >= dac.BODY_CLEARANCE - 1e-9
+    for low, high in zip(dac.GATE_TRACKS, dac.GATE_TRACKS[1:]):
+        assert high - low - dac.LANE_W >= 0.3

@@ -4,4 +4,4 @@
 
 **Cause.** The contact bar of the two pfet fingers sits between the pfet's diffusion and the heads of the unit's own resistor. Where two units share a node, one sheet of metal1 covers both heads, so it is wider than 3 um and takes the wide-metal spacing. The 16 places without the error were the row ends, where a head stands alone and is narrower. Between the two rules the contact's centre has a window of 5 nm, at 2.875 um from the cell's edge, where the vertical clears the joint by 0.285 um and the contact clears the diffusion by 0.24 um.
 
-**Fix.** The contact and its vertical sit at 2.875 um, inside the window. The pfet islands of the narrow band columns moved 0.1 um to the right, and the select lines run up past the last join. Both decks then reported no errors, and netgen matched the layout. A change to the cell's widths or to the joint metal must keep this window open.
+**Fix.** The contact and its vertical sit at 2.875 um, inside the window. The pfet islands of the narrow band columns moved 0.1 um to the right, and the select lines run up past the last join. Both decks then reported no errors, and netgen matched the layout. A change to the cell's widths or to the joint metal must keep this window open. Since the level-0 pfet became a single finger, its gate contact sits left of its diffusion and its metal1 rises to the select tracks above the pfet instead of passing the heads, so the window no longer binds.

@@ -104,9 +104,9 @@ btest_en test_drive 0 v = v(vdd) * v(tester_test_en)
 rtest_en test_drive test_en 1k
 
 
-* KLU, because the extracted core makes the matrix too large for the default solver. This
-* run takes no operating point, which KLU can miss on this netlist.
-.option klu
+* The default solver, not KLU. With the extracted core KLU took three times the Newton
+* iterations here and read tp up to 1.5 mV off RE at four of the 16 codes at tt.
+.option sparse
 .control
 set num_threads=1
 save v(tp) v(re) v(vdd)

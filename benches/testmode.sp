@@ -34,54 +34,41 @@ vcode_in tester_code_in 0 0
 
 * jerstat_seq in Icarus, compiled into the run folder by the control block
 .model to_logic adc_bridge in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n
-.model from_logic dac_bridge out_low=0 out_high=1 t_rise=2n t_fall=2n
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 .model sequencer d_cosim simulation="ivlng" sim_args=["jerstat_seq.vvp"]
 atester [tester_strobe tester_rst_n tester_test_en tester_code_in] [strobe rst_n seq_test_en code_in] to_logic
 asequencer [strobe rst_n seq_test_en code_in code_in code_in code_in code_in code_in code_in code_in]
 + [seq7 seq6 seq5 seq4 seq3 seq2 seq1 seq0] sequencer
-asequencer_pins [seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7] [seq_edge0 seq_edge1 seq_edge2 seq_edge3
-+ seq_edge4 seq_edge5 seq_edge6 seq_edge7] from_logic
+asequencer_pins [seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7] [seq_drive0 seq_drive1 seq_drive2 seq_drive3
++ seq_drive4 seq_drive5 seq_drive6 seq_drive7] from_logic
 
-* normal-mode codes from the bench itself, each 20 us from 400 us, the first from 380 us
-vcode bench_code 0 pwl(0 0 420u 0 420.001u 30 440u 30 440.001u 45 460u 45 460.001u 51 480u 51
-+ 480.001u 75 500u 75 500.001u 85 520u 85 520.001u 102 540u 102 540.001u 120 560u 120 560.001u 135
-+ 580u 135 580.001u 153 600u 153 600.001u 170 620u 170 620.001u 180 640u 180 640.001u 204 660u 204
-+ 660.001u 210 680u 210 680.001u 225 700u 225 700.001u 255)
-bbit0 bench_bit0 0 v = floor((v(bench_code) + 0.5) / 1) - 2 * floor((v(bench_code) + 0.5) / 2)
-bbit1 bench_bit1 0 v = floor((v(bench_code) + 0.5) / 2) - 2 * floor((v(bench_code) + 0.5) / 4)
-bbit2 bench_bit2 0 v = floor((v(bench_code) + 0.5) / 4) - 2 * floor((v(bench_code) + 0.5) / 8)
-bbit3 bench_bit3 0 v = floor((v(bench_code) + 0.5) / 8) - 2 * floor((v(bench_code) + 0.5) / 16)
-bbit4 bench_bit4 0 v = floor((v(bench_code) + 0.5) / 16) - 2 * floor((v(bench_code) + 0.5) / 32)
-bbit5 bench_bit5 0 v = floor((v(bench_code) + 0.5) / 32) - 2 * floor((v(bench_code) + 0.5) / 64)
-bbit6 bench_bit6 0 v = floor((v(bench_code) + 0.5) / 64) - 2 * floor((v(bench_code) + 0.5) / 128)
-bbit7 bench_bit7 0 v = floor((v(bench_code) + 0.5) / 128) - 2 * floor((v(bench_code) + 0.5) / 256)
-abench [bench_bit0 bench_bit1 bench_bit2 bench_bit3 bench_bit4 bench_bit5 bench_bit6 bench_bit7]
-+ [bench_logic0 bench_logic1 bench_logic2 bench_logic3 bench_logic4 bench_logic5 bench_logic6
-+ bench_logic7] to_logic
-abench_pins [bench_logic0 bench_logic1 bench_logic2 bench_logic3 bench_logic4 bench_logic5
-+ bench_logic6 bench_logic7] [bench_edge0 bench_edge1 bench_edge2 bench_edge3 bench_edge4
-+ bench_edge5 bench_edge6 bench_edge7] from_logic
+* normal-mode codes from the bench itself at supply levels, each 20 us from 400 us, the first
+* from 380 us: 0, 30, 45, 51, 75, 85, 102, 120, 135, 153, 170, 180, 204, 210, 225, 255
+vbench0 bench_drive0 0 pwl(0 0 440u 0 440.002u {vdd} 520u {vdd} 520.002u 0 560u 0 560.002u {vdd}
++ 600u {vdd} 600.002u 0 680u 0 680.002u {vdd})
+vbench1 bench_drive1 0 pwl(0 0 420u 0 420.002u {vdd} 440u {vdd} 440.002u 0 460u 0 460.002u {vdd}
++ 500u {vdd} 500.002u 0 520u 0 520.002u {vdd} 540u {vdd} 540.002u 0 560u 0 560.002u {vdd} 580u {vdd}
++ 580.002u 0 600u 0 600.002u {vdd} 620u {vdd} 620.002u 0 660u 0 660.002u {vdd} 680u {vdd} 680.002u 0
++ 700u 0 700.002u {vdd})
+vbench2 bench_drive2 0 pwl(0 0 420u 0 420.002u {vdd} 460u {vdd} 460.002u 0 500u 0 500.002u {vdd}
++ 540u {vdd} 540.002u 0 560u 0 560.002u {vdd} 580u {vdd} 580.002u 0 620u 0 620.002u {vdd} 660u {vdd}
++ 660.002u 0 700u 0 700.002u {vdd})
+vbench3 bench_drive3 0 pwl(0 0 420u 0 420.002u {vdd} 460u {vdd} 460.002u 0 480u 0 480.002u {vdd}
++ 500u {vdd} 500.002u 0 540u 0 540.002u {vdd} 560u {vdd} 560.002u 0 580u 0 580.002u {vdd} 620u {vdd}
++ 620.002u 0 640u 0 640.002u {vdd} 660u {vdd} 660.002u 0 700u 0 700.002u {vdd})
+vbench4 bench_drive4 0 pwl(0 0 420u 0 420.002u {vdd} 440u {vdd} 440.002u 0 460u 0 460.002u {vdd}
++ 480u {vdd} 480.002u 0 500u 0 500.002u {vdd} 520u {vdd} 520.002u 0 540u 0 540.002u {vdd} 560u {vdd}
++ 560.002u 0 580u 0 580.002u {vdd} 600u {vdd} 600.002u 0 620u 0 620.002u {vdd} 640u {vdd} 640.002u 0
++ 660u 0 660.002u {vdd} 680u {vdd} 680.002u 0 700u 0 700.002u {vdd})
+vbench5 bench_drive5 0 pwl(0 0 440u 0 440.002u {vdd} 480u {vdd} 480.002u 0 520u 0 520.002u {vdd}
++ 560u {vdd} 560.002u 0 600u 0 600.002u {vdd} 640u {vdd} 640.002u 0 680u 0 680.002u {vdd})
+vbench6 bench_drive6 0 pwl(0 0 480u 0 480.002u {vdd} 560u {vdd} 560.002u 0 640u 0 640.002u {vdd})
+vbench7 bench_drive7 0 pwl(0 0 560u 0 560.002u {vdd})
 
 * code pins through 1 kohm from the sequencer in test mode and from the bench in
 * normal mode, at supply levels
 .model from_sequencer sw vt=-0.5 vh=0.1 ron=1k roff=1e12
 .model from_bench sw vt=0.5 vh=0.1 ron=1k roff=1e12
-bseq0 seq_drive0 0 v = v(vdd) * v(seq_edge0)
-bseq1 seq_drive1 0 v = v(vdd) * v(seq_edge1)
-bseq2 seq_drive2 0 v = v(vdd) * v(seq_edge2)
-bseq3 seq_drive3 0 v = v(vdd) * v(seq_edge3)
-bseq4 seq_drive4 0 v = v(vdd) * v(seq_edge4)
-bseq5 seq_drive5 0 v = v(vdd) * v(seq_edge5)
-bseq6 seq_drive6 0 v = v(vdd) * v(seq_edge6)
-bseq7 seq_drive7 0 v = v(vdd) * v(seq_edge7)
-bbench0 bench_drive0 0 v = v(vdd) * v(bench_edge0)
-bbench1 bench_drive1 0 v = v(vdd) * v(bench_edge1)
-bbench2 bench_drive2 0 v = v(vdd) * v(bench_edge2)
-bbench3 bench_drive3 0 v = v(vdd) * v(bench_edge3)
-bbench4 bench_drive4 0 v = v(vdd) * v(bench_edge4)
-bbench5 bench_drive5 0 v = v(vdd) * v(bench_edge5)
-bbench6 bench_drive6 0 v = v(vdd) * v(bench_edge6)
-bbench7 bench_drive7 0 v = v(vdd) * v(bench_edge7)
 sseq0 seq_drive0 code0 0 mode from_sequencer
 sseq1 seq_drive1 code1 0 mode from_sequencer
 sseq2 seq_drive2 code2 0 mode from_sequencer
@@ -100,13 +87,17 @@ sbench6 bench_drive6 code6 mode 0 from_bench
 sbench7 bench_drive7 code7 mode 0 from_bench
 
 * test_en pin through 1 kohm from the tester's line
-btest_en test_drive 0 v = v(vdd) * v(tester_test_en)
+vtest_en_pin test_drive 0 pwl(0 0 30u 0 30.002u {vdd} 380u {vdd} 380.002u 0)
 rtest_en test_drive test_en 1k
 
 
 * The default solver, not KLU. With the extracted core KLU took three times the Newton
 * iterations here and read tp up to 1.5 mV off RE at four of the 16 codes at tt.
-.option sparse
+* KLU, because the extracted core makes the matrix too large for the default solver. This
+* run takes no operating point, and every pin is driven at supply levels by a source or a
+* bridge of its own: behavioural sources that read a node made KLU take three times the
+* Newton iterations with the extracted core, and read tp 1.5 mV off at four codes.
+.option klu
 .control
 set num_threads=1
 save v(tp) v(re) v(vdd)

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - At ss_cold (1.62 V, -40 C), codes 37 to 98, a standard-Vt p-pair turns off near 0.34 to 0.56 V of common mode while the low-Vt n-pair starts near 0.6 V, so a dead band opens.
      - serious
      - Low-Vt p-pair with its n-well on its sources, simple tails with at most 70 mV across them, at least 100 mV where both pairs conduct.
-     - ``cmsweep`` (row ``overlap``, every corner); ``settle`` edge 64-80-64
+     - ``cmsweep`` in the OTA's configuration (row ``overlap``, every corner); ``settle`` edge 64-80-64
    * - 2
      - At ss_cold a floating class-AB control of standard-Vt devices stacks two gate drives of about 0.95 V and its bias would sit below vss, leaving the output quiescent current undefined.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - At ff_hot with low R the string falls to about 230 kohm and draws 8.6 uA, and a 0.69 um unit has 4 % mismatch.
      - moderate
      - About 290 kohm at tt, units at least 1.4 um wide.
-     - ``sweep`` prints ``string_current_ua``
+     - ``core`` prints ``string_current_ua`` from the core's own supply (the extracted core's string cannot be probed in the macro)
    * - 8
      - Pairs in weak inversion give a slew rate of 2 n U_T 2 pi f_u, about 50 mV/us at 90 kHz, not the 60 mV/us assumed.
      - moderate
@@ -108,7 +108,7 @@ After the first stage the plan changed in its test codes, its output stage as bu
      - The string fault (27 units below tap 0) moves the model's error at code 0 to -1.83 LSB, but a single model bench also carries the transistor sweep, so the fault would rerun four whole-circuit sweeps.
      - moderate
      - Two model benches, ``model_fit`` (block runs, parameters, model sweep and the model's own transfer row) and ``model`` (adds the transistor sweep and the 2 mV agreement).
-     - The fault on ``model_fit``'s transfer row (*later*)
+     - The fault on ``model_fit``'s transfer row. The transistor sweep later moved into the ``sweep`` bench, which runs it once a corner for every row that needs it
    * - B3
      - A reversed code bus in the sequencer. If the normal-mode half of the test-mode bench also runs through the sequencer, RE and tp see the same wrong code and the match stays near zero.
      - moderate
@@ -134,3 +134,33 @@ After the first stage the plan changed in its test codes, its output stage as bu
      - moderate
      - Each sampled code is held about 7.4 time constants, and the coarse grid sits at 8 + 16 n. Since the Miller capacitors grew for the cold low-C crossing, that is 13 us at tt.
      - ``make linearity-check`` against the full loop
+
+Third review: beyond the specification
+--------------------------------------
+
+With every row of the specification met, the plan gained three stages: the DAC core drawn, an offset trim with a quieter input stage, and a mode for large electrodes. A reviewer with no part in them read the specification, the revised plan, the built netlists and the measured figures, fitted a two-pole model of the loop to the measured phase margins and crossovers, and ran single-device gm/ID points for the pairs. The cases below belong to the stage that draws the DAC core. The cases of the later stages stay with the plan until those stages are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C4
+     - CPU at the end of the three new stages: about 33 more CPU minutes (10 nF steps, mode changes, mode stability, trim reads, core bench) against about 12.5 of savings, so 253 to 255 against 240.
+     - serious
+     - The model's duplicate transistor sweep goes into the ``sweep`` bench, each corner's sweep holds 4.6 time constants of its own loop, and cmsweep runs on the OTA's fixture. A CPU table by stage.
+     - The README's CPU table. The extracted core turned out to cost far more than the plan's 5%, so the budget is not met and stands in ``signoff/pending`` (see the note on the extracted core's cost)
+   * - C6
+     - Noise at ss_hot: a 150 kohm string and a 20 kohm tree give 37 nV/rtHz at 125 C, and with the OTA's shares the total would be 65 nV/rtHz at ss_hot.
+     - moderate
+     - The string and tree are sized at ss_hot: 90 kohm in all and a tree path of at most 15 kohm at tt.
+     - ``noise`` at every corner prints the string's and the tree's shares (``vn_string_nv``, ``vn_tree_nv``); ``scripts/tree_path.py`` prints the path at every corner
+   * - C7
+     - Drawing the unit at w = 1.41 um would have to be redone, because the next stage needs a string under a third of the resistance and gates about four times wider.
+     - moderate
+     - The string and tree take the next stage's sizes before the array is drawn.
+     - ``signoff run signoff/dac.toml`` on the drawn core at its final sizes (DRC, LVS and the row ``core_dnl``)

@@ -19,8 +19,11 @@ SOURCES = {
     "model_fit": "model",
     "seq": "RTL in Icarus",
     "flow": "routed netlist in OpenROAD",
+    "follower": "OTA extracted alone, bias schematic",
+    "cmsweep": "OTA extracted alone, bias schematic",
+    "core": "core extracted alone, code buffer, bias and OTA schematics",
 }
-TRANSISTORS = "transistors, OTA extracted"
+TRANSISTORS = "transistors, OTA and core extracted"
 
 # command benches that no corner bears on, whose one value signoff files under tt
 NO_CORNERS = {"seq", "flow"}
@@ -88,6 +91,17 @@ def values_of(path):
             table.setdefault(line["row"], {}).setdefault(corner, []).append((value, label))
     if not table:
         raise TableError(f"{path}: no values")
+    return table
+
+
+def merged(paths):
+    """The values of several runs, each row from exactly one of them."""
+    table = {}
+    for path in paths:
+        for row, corners in values_of(path).items():
+            if row in table:
+                raise TableError(f"{path}: row {row} is in another run's values too")
+            table[row] = corners
     return table
 
 
@@ -170,13 +184,13 @@ def splice(document, table, run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", help="spec/values.csv of a finished signoff run")
+    parser.add_argument("values", nargs="+", help="spec/values.csv of each configuration's finished signoff run")
     parser.add_argument("--config", action="append", default=[], help="configuration holding the rows")
     parser.add_argument("--run", required=True, help="the run that made the values, in words")
     parser.add_argument("--into", help="document whose generated-rows block is replaced")
     args = parser.parse_args(argv)
     try:
-        table = render(rows_of(args.config or ["signoff/jerstat.toml"]), values_of(args.values))
+        table = render(rows_of(args.config or ["signoff/jerstat.toml"]), merged(args.values))
         if args.into:
             splice(args.into, table, args.run)
         else:

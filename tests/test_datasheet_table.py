@@ -87,3 +87,23 @@ def test_a_logic_row_is_not_shown_as_a_corner(tmp_path):
     values.write_text("row,where,value,unit,netlist\nseq_bench,tt,0,,schematic\n")
     text = datasheet_table.render(datasheet_table.rows_of([rows]), datasheet_table.values_of(values))
     assert "| 0 (one run, no corner) |" in line(text, "sequencer bench")
+
+
+def test_runs_of_several_configurations_merge(tmp_path):
+    core = tmp_path / "core.csv"
+    core.write_text("row,where,value,unit,netlist\nphase_margin,tt,61,deg,extracted\n")
+    rest = tmp_path / "rest.csv"
+    rest.write_text("row,where,value,unit,netlist\ndnl,tt,0.02,LSB,extracted\n")
+    for order in ([core, rest], [rest, core]):
+        table = datasheet_table.merged(order)
+        assert table["phase_margin"]["tt"] == [(61.0, "")]
+        assert table["dnl"]["tt"] == [(0.02, "")]
+
+
+def test_a_row_in_two_runs_fails(tmp_path, capsys):
+    twice = tmp_path / "twice.csv"
+    twice.write_text("row,where,value,unit,netlist\ndnl,tt,0.03,LSB,extracted\n")
+    code = datasheet_table.main([str(CASES / "datasheet_values.csv"), str(twice), "--config", str(ROWS),
+                                 "--run", "a test"])
+    assert code == 1
+    assert "in another run's values" in capsys.readouterr().err

@@ -90,9 +90,11 @@ crossings: $(LAYOUTS)
 	-signoff sim crossings/crossings.toml settle stability startup --corner $(CROSSINGS) \
 		--samples 0 -j 8 --out build/crossings/benches
 	-signoff sim crossings/ota.toml cmsweep --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/ota
+	-signoff sim crossings/dac.toml core --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/dac
 	-signoff sim crossings/crossings.toml sweep --corner ff_hot_low_vdd --samples 0 --out build/crossings/sweep
-	$(PYTHON) scripts/crossings_table.py build/crossings/benches build/crossings/ota build/crossings/sweep \
-		--run "make crossings at commit $$(git rev-parse --short HEAD), the OTA extracted and every other block a schematic" \
+	$(PYTHON) scripts/crossings_table.py build/crossings/benches build/crossings/ota build/crossings/dac \
+		build/crossings/sweep \
+		--run "make crossings at commit $$(git rev-parse --short HEAD), the OTA and the DAC core extracted and every other block a schematic" \
 		> doc/crossings.md
 
 # the datasheet's curves, outside CI: each plot bench at its corner into build/plots/BENCH/CORNER,

@@ -27,17 +27,16 @@ vwe we 0 {vdd/2}
 rtester tp vss 100meg
 ctester tp vss 30p
 
-* code pins through 1 kohm, bits decoded from the code
-vcode code 0 0
-vtest test_drive 0 0
-bbit0 drive0 0 v = v(vdd) * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
-bbit1 drive1 0 v = v(vdd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bbit2 drive2 0 v = v(vdd) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bbit3 drive3 0 v = v(vdd) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bbit4 drive4 0 v = v(vdd) * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bbit5 drive5 0 v = v(vdd) * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
-bbit6 drive6 0 v = v(vdd) * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
-bbit7 drive7 0 v = v(vdd) * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
+* code and test_en pins through 1 kohm from plain sources at supply levels, which the control
+* block sets for each case
+vbit0 drive0 0 0
+vbit1 drive1 0 0
+vbit2 drive2 0 0
+vbit3 drive3 0 0
+vbit4 drive4 0 0
+vbit5 drive5 0 0
+vbit6 drive6 0 0
+vbit7 drive7 0 0
 rpin0 drive0 code0 1k
 rpin1 drive1 code1 1k
 rpin2 drive2 code2 1k
@@ -46,11 +45,15 @@ rpin4 drive4 code4 1k
 rpin5 drive5 code5 1k
 rpin6 drive6 code6 1k
 rpin7 drive7 code7 1k
-btest test_level 0 v = v(vdd) * v(test_drive)
+vtest test_level 0 0
 rtest test_level test_en 1k
 
-* keep each analysis's operating point for the regulation check
-.option keepopinfo
+* keep each analysis's operating point for the regulation check.
+* KLU, because the extracted core makes the matrix too large for the default solver. Every
+* pin is driven by a plain source: with behavioural sources that read a node, KLU missed the
+* operating point at ss_cold.
+.option keepopinfo klu
+.csparam supply_level = {vdd}
 
 .control
 set num_threads=1
@@ -71,15 +74,20 @@ foreach cell 1 2 3
       * transient operating point hung at the cold corners (see the note on
       * transient operating points).
       reset
+      let bit = 0
+      while bit < 8
+        let level = supply_level * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
+        alter vbit$&bit dc = $&level
+        let bit = bit + 1
+      end
       if $cell = 3
-        alter vtest dc = 1
+        alter vtest dc = $&supply_level
         alter rsolution = 1e12
         alter rpad = 1e12
       end
       if $cell = 2
         alter rcharge = 6k
       end
-      alter vcode dc = $code
 
       * voltage injection, then current injection
       if $injection = 1

@@ -45,6 +45,10 @@ rpin6 drive6 code6 1k
 rpin7 drive7 code7 1k
 rtest test_en vss 1k
 
+
+* KLU, because the extracted core makes the matrix too large for the default solver. This
+* run takes no operating point, which KLU can miss on this netlist.
+.option klu
 .control
 set num_threads=1
 set wr_vecnames

@@ -6,7 +6,7 @@ jerstat is an 8-bit potentiostat DAC for an electrochemical biosensor on SKY130.
  code0..7 ──► codebuf ──► b, bn ─────────────────┐
  test_en ───►         ──► test, test_n ──┐        │
                                           │        ▼
- vdd ── string256 (29 + 255 + 29 units) ── t0..t255 ──► dectree ──► vdac
+ vdd ── dac: string (29 + 255 + 29 units) ── t0..t255 ──► tree ───► vdac
                                           │                          │ inp
  ibias (1 uA in) ──► bias ──► seven bias voltages ─────────────► ota ──► ce pad
                                           ▼                          ▲ inn

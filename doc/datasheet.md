@@ -8,7 +8,7 @@ jerstat is an 8-bit potentiostat DAC for SKY130. It holds the reference electrod
  code0..7 ──► codebuf ──► b, bn ─────────────────┐
  test_en ───►         ──► test, test_n ──┐        │
                                           │        ▼
- vdd ── string256 (29 + 255 + 29 units) ── t0..t255 ──► dectree ──► vdac
+ vdd ── dac: string (29 + 255 + 29 units) ── t0..t255 ──► tree ───► vdac
                                           │                          │ inp
  ibias (1 uA in) ──► bias ──► cascode and tail biases ─────────► ota ──► ce pad
                                           ▼                          ▲ inn

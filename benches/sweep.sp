@@ -53,8 +53,9 @@ rtest test_en vss 1k
 * own hold in place of this one.
 * reltol 1e-4 because the default stops Newton up to 1 mV early, a false DNL of 0.2 LSB.
 * trtol 70 keeps the truncation tolerance, which scales with reltol, at its default.
-* Gear takes 11% fewer Newton iterations than the trapezoidal rule here, and the first 16
-* codes at tt read within 2 uV of it.
+* Gear takes 11% fewer Newton iterations than the trapezoidal rule here. The first 16 codes at
+* tt read within 2 uV of it, but at the major carry to code 128, whose charge kick is still
+* settling at the end of the hold, the two differ by about 60 uV (0.01 LSB).
 .option klu reltol=1e-4 trtol=70 method=gear
 
 .control

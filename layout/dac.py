@@ -3,14 +3,12 @@
 import pathlib
 import sys
 
-import gdstk
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from gen_arrays import LEVELS, TAPS, UNIT_LENGTH, UNIT_WIDTH, UNITS, UNITS_BELOW  # noqa: E402
 from ota import (DIFF, LI, LICON, LVTN, M1, M2, M3, M3_LABEL, M3_PIN, M4, MCON, NPC, NSDM, NWELL,  # noqa: E402
-                 POLY, PSDM, TAP, VIA1, VIA2, VIA3, Art, cut_array, cut_column, cut_row, tap_strip)
+                 POLY, PSDM, TAP, VIA1, VIA2, VIA3, Art, cut_array, cut_column, cut_row, tap_strip, write)
 
 POLY_RES = (66, 13)
 RPM = (86, 20)
@@ -217,21 +215,16 @@ def gate_poly(art, x0, y0):
 def draw_gate(art, x0, y0):
     """The half of a level-0 mux that passes the cell's tap: an nfet and a pfet, one finger each, with
     their gates along x."""
-    nx1 = x0 + N_X + GATE_N.width
-    ntop = y0 + N_Y + 2 * SD + GATE_N.length
-    art.rect(DIFF, x0 + N_X, y0 + N_Y, nx1, ntop)
-    art.rect(NSDM, x0 + N_X - 0.125, y0 + N_Y - 0.125, nx1 + 0.125, ntop + 0.125)
-    for cy in N_STRIPS:
-        strip_h(art, x0 + N_X, nx1, y0 + cy)
-
-    px1 = x0 + P_X + GATE_P.width
-    ptop = y0 + P_Y + 2 * SD + GATE_P.length
-    art.rect(DIFF, x0 + P_X, y0 + P_Y, px1, ptop)
-    art.rect(PSDM, x0 + P_X - 0.125, y0 + P_Y - 0.125, px1 + 0.125, ptop + 0.125)
-    for cy in P_STRIPS:
-        strip_h(art, x0 + P_X, px1, y0 + cy)
+    islands = ((N_X, N_Y, GATE_N, NSDM, N_STRIPS), (P_X, P_Y, GATE_P, PSDM, P_STRIPS))
+    for dx, dy, device, implant, strips in islands:
+        left, bottom = x0 + dx, y0 + dy
+        right, top = left + device.width, bottom + 2 * SD + device.length
+        art.rect(DIFF, left, bottom, right, top)
+        art.rect(implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+        for cy in strips:
+            strip_h(art, left, right, y0 + cy)
     gate_poly(art, x0, y0)
-    art.rect(LVTN, x0 + P_X - 0.3, y0 + N_Y - 0.25, px1 + 0.3, ptop + 0.25)
+    art.rect(LVTN, x0 + P_X - 0.3, y0 + N_Y - 0.25, right + 0.3, top + 0.25)
     finger(art, 0, "n", GATE_N.width, GATE_N.length)
     finger(art, 0, "p", GATE_P.width, GATE_P.length)
 
@@ -1086,21 +1079,10 @@ def build():
     return art
 
 
-def write(art, path):
-    lib = gdstk.Library("jerstat", unit=1e-6, precision=1e-9)
-    cell = lib.new_cell("dac")
-    for layer, x0, y0, x1, y1 in art.rects:
-        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-    for layer, text, x, y in art.labels:
-        cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(path))
-
-
 def main():
     art = build()
     path = ROOT / "build" / "gds" / "dac.gds"
-    write(art, path)
+    write(art, path, "dac")
     x0, y0, x1, y1 = art.bbox()
     print(f"wrote {path.relative_to(ROOT)}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
 

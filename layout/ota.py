@@ -566,9 +566,9 @@ def build():
     return art
 
 
-def write(art, path):
+def write(art, path, name="ota"):
     lib = gdstk.Library("jerstat", unit=1e-6, precision=1e-9)
-    cell = lib.new_cell("ota")
+    cell = lib.new_cell(name)
     for layer, x0, y0, x1, y1 in art.rects:
         cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
     for layer, text, x, y in art.labels:

@@ -3,6 +3,7 @@
 import re
 from pathlib import Path
 
+from deck_text import joined_lines
 from jerstat.composite import CHECKS, GRID
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "linearity.sp"
@@ -14,20 +15,10 @@ def seconds(text):
     return float(number) * SCALE[unit]
 
 
-def joined_lines():
-    lines = []
-    for line in DECK.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def short_loop_bits():
     """Each code pin's PWL as (time, bit) corners."""
     bits = {}
-    for line in joined_lines():
+    for line in joined_lines(DECK):
         match = re.match(r"vbit(\d) short\d 0 pwl\((.*)\)$", line)
         if match:
             words = match.group(2).split()
@@ -39,7 +30,7 @@ def short_loop_bits():
 
 def full_loop_pulses():
     pulses = {}
-    for line in joined_lines():
+    for line in joined_lines(DECK):
         match = re.match(r"alter @vfull(\d)\[pulse\] = \[ 0 \$&full_low (.*) \]$", line)
         if match:
             delay, rise, fall, width, period = (seconds(word) for word in match.group(2).split())
@@ -64,7 +55,7 @@ def test_short_loop_codes_match_extractor():
     bits = short_loop_bits()
     driven = [code_at(100e-6 + step * 13e-6 - 50e-9, bits) for step in range(len(GRID + CHECKS))]
     assert driven == sorted(GRID + CHECKS)
-    composed = next(line for line in joined_lines() if line.startswith("compose sequence values"))
+    composed = next(line for line in joined_lines(DECK) if line.startswith("compose sequence values"))
     assert [int(word) for word in composed.split()[3:]] == driven
 
 

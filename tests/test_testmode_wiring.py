@@ -3,19 +3,15 @@
 import re
 from pathlib import Path
 
+from deck_text import joined_lines
+
 DECK = Path(__file__).resolve().parent.parent / "benches" / "testmode.sp"
 CODES = [0, 30, 45, 51, 75, 85, 102, 120, 135, 153, 170, 180, 204, 210, 225, 255]
 
 
 def bench_pins():
-    lines = []
-    for line in DECK.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
     pins = {}
-    for line in lines:
+    for line in joined_lines(DECK):
         match = re.match(r"vbench(\d) bench_drive\d 0 pwl\((.*)\)$", line)
         if match:
             words = match.group(2).split()

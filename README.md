@@ -17,47 +17,53 @@ jerstat is an 8-bit potentiostat DAC for an electrochemical biosensor on SKY130.
  strobe, rst_n, test_en, code_in[7:0] ──► jerstat_seq ──► code0..7
 ```
 
-All six blocks are hand-written SPICE subcircuits in `spice/`, one block a file, with the reason for each size beside the device. The string and the tree are regular arrays written by `scripts/gen_arrays.py`. The OTA is a rail-to-rail complementary folded cascode with an nfet_01v8_lvt n-pair and a pfet_01v8_lvt p-pair, so that both pairs overlap by several hundred millivolts even when slow and cold, and a Miller-compensated class-AB output stage with a floating control. Devices are sized from gm/ID tables that `make gmid` builds in ngspice at every corner.
+The five blocks are hand-written SPICE subcircuits in `spice/`, one block a file, with the reason for each size beside the device. The DAC core `dac`, the string and the tree in one leaf, is a regular array written by `scripts/gen_arrays.py`, as is the top level. The OTA is a rail-to-rail complementary folded cascode with an nfet_01v8_lvt n-pair and a pfet_01v8_lvt p-pair, so that both pairs overlap by several hundred millivolts even when slow and cold, and a Miller-compensated class-AB output stage with a floating control. Devices are sized from gm/ID tables that `make gmid` builds in ngspice at every corner, and the tree's path from `scripts/tree_path.py`.
 
-The OTA is drawn. `layout/ota.py` builds it with gdstk from plain rectangles of the kit's layers, and sign-off extracts it (capacitance only), so every bench of the whole circuit simulates the extracted OTA with the other five blocks as schematics.
+The string is 313 res_high_po units of 5.73 x 3.78 um, 90 kohm at tt, and the tree's 510 transmission gates grow as 2^(level/2) from 2/0.15 and 6/0.35 at level 0 to 24/0.15 and 136/1 at level 7. Together they add 26.8 nV/rtHz at code 128 at ss_hot, inside the 30 nV/rtHz that the quieter input stage of the next stage budgets for them (see the note on the core's sizing).
+
+The OTA and the DAC core are drawn. `layout/ota.py` and `layout/dac.py` build them with gdstk from plain rectangles of the kit's layers, and sign-off extracts both (capacitance only), so every bench of the whole circuit simulates the extracted OTA and the extracted core, with the code buffer, the bias block and the test mux as schematics.
 
 The test sequencer `jerstat_seq` (`rtl/jerstat_seq.sv`) is synthesisable SystemVerilog that lets a production tester step the macro through 16 codes with one strobe. It runs in Icarus, and in ngspice through `d_cosim` in the test-mode bench, and goes through the stock OpenROAD flow on sky130_fd_sc_hd. `model/jerstat.va` is a Verilog-A model of the macro, fitted at each corner from block runs. The datasheet (`doc/datasheet.md`) describes jerstat for a chip team that integrates it.
 
 ## Results
 
-All figures below come from the full `.ci/run` of commit 5f997d7 in a fresh clone on 8 cores with an empty HOME (31.5 minutes of wall time). Both configurations ended with SIGNOFF PASS. The runs of commits 1f2d69e and 673ec9e before it gave the same figures. The OTA was the extracted layout and the other five blocks were schematics with estimated wire loads, except where a row says it comes from the model or the logic. The datasheet has every row with its limit and margin, generated from this run's values by `scripts/datasheet_table.py`.
+All figures below come from the full `.ci/run` of commit 2dd354f in a fresh clone on 8 cores with an empty HOME (57 minutes of wall time). All three configurations ended with SIGNOFF PASS. "Macro" means the whole circuit with the OTA and the DAC core extracted and the code buffer, bias block and test mux as schematics. The datasheet has every row with its limit and margin, generated from this run's values by `scripts/datasheet_table.py`.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| DNL, 256 codes | at most 0.5 LSB | 0.0004 | 0.0017 | 0.0021 | 0.0117 |
-| transfer error against VDD (29 + k)/313 | at most 1 LSB | 0.017 | 0.011 | 0.138 | 0.091 |
-| RE move from the 5 Mohm to the 6 kohm cell, worst code | at most 2 mV | 0.090 | 0.058 | 0.150 | 0.243 |
-| phase margin, worst of nine cases | at least 55 deg | 65.4 | 63.5 | 67.5 | 66.1 |
-| lowest unity-gain frequency into the cell | | 90 kHz | 88 kHz | 67 kHz | 92 kHz |
-| 16-LSB step to 0.5 LSB, worst edge | at most 10 us | 6.32 | 6.66 | 7.95 | 6.00 |
-| start-up to 0.5 LSB | at most 50 us | 17.4 | 21.5 | 15.4 | 14.0 |
-| test mode: tp against RE over the 16 sequenced codes | at most 1 LSB | 0.009 | 0.024 | 0.014 | 0.009 |
-| test mode: tp against VDD (29 + k)/313 (the project's own row) | at most 1 LSB | 0.018 | 0.030 | 0.149 | 0.095 |
-| model against transistors, worst code (model) | at most 2 mV | 0.031 | 0.022 | 0.376 | 0.220 |
-| model's transfer error (model, the project's own row) | at most 1 LSB | 0.015 | 0.012 | 0.071 | 0.066 |
-| input pair overlap (the project's own row) | at least 100 mV | 725 | 274 | 656 | 1239 |
-| string current | | 6.23 uA | 5.09 uA | 4.76 uA | 7.59 uA |
-| RE noise at 1 kHz (stretch row, not met) | at most 60 nV/rtHz | 131 | 118 | 160 | 153 |
-| OTA alone as a follower, phase margin (OTA configuration) | at least 55 deg | 65.7 | 64.7 | 68.0 | 66.2 |
+| figure | limit | simulated as | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| DNL, 256 codes | at most 0.5 LSB | macro | 0.013 | 0.016 | 0.002 | 0.014 |
+| transfer error against VDD (29 + k)/313 | at most 1 LSB | macro | 0.017 | 0.012 | 0.119 | 0.082 |
+| RE move from the 5 Mohm to the 6 kohm cell, worst code | at most 2 mV | macro | 0.090 | 0.076 | 0.150 | 0.243 |
+| phase margin, worst of nine cases | at least 55 deg | macro | 66.2 | 64.8 | 68.3 | 66.9 |
+| lowest unity-gain frequency into the cell | | macro | 90 kHz | 88 kHz | 67 kHz | 92 kHz |
+| 16-LSB step to 0.5 LSB, worst edge | at most 10 us | macro | 6.36 | 6.69 | 8.00 | 6.03 |
+| start-up to 0.5 LSB | at most 50 us | macro | 17.4 | 21.5 | 15.4 | 14.0 |
+| test mode: tp against RE over the 16 sequenced codes | at most 1 LSB | macro and sequencer | 0.009 | 0.024 | 0.014 | 0.009 |
+| test mode: tp against VDD (29 + k)/313 (the project's own row) | at most 1 LSB | macro and sequencer | 0.017 | 0.029 | 0.129 | 0.084 |
+| model against transistors, worst code | at most 2 mV | model against macro | 0.101 | 0.100 | 0.312 | 0.188 |
+| model's transfer error (the project's own row) | at most 1 LSB | model | 0.015 | 0.011 | 0.064 | 0.062 |
+| DNL of the core alone (`signoff/dac.toml`) | at most 0.5 LSB | core extracted, code buffer and OTA schematics | 0.015 | 0.028 | 0.018 | 0.043 |
+| string current | | core extracted | 20.0 uA | 16.3 uA | 15.2 uA | 24.5 uA |
+| input pair overlap (the project's own row) | at least 100 mV | OTA extracted, bias schematic | 722 | 267 | 654 | 1234 |
+| OTA alone as a follower, phase margin | at least 55 deg | OTA extracted, bias schematic | 65.7 | 64.7 | 68.0 | 66.2 |
+| RE noise at 1 kHz (stretch row, not met) | at most 60 nV/rtHz | macro | 127 | 113 | 155 | 149 |
+| of which string and tree | at most 30 nV/rtHz at ss_hot (the plan's budget) | macro | 20.5 | 22.1 | 26.8 | 22.1 |
 
-At tt the quiescent power is 106.7 uW against 200 uW. Over the 30 mismatch samples at tt the endpoint-fit INL is at most 0.52 LSB (limit 1 LSB, sample 6), and the OTA's offset sigma is 1.85 mV in the p-pair region and 1.32 mV in the n-pair region (limit 2.5 mV). These come from the linearity bench, which reads every string tap and the loop's offset at 38 codes in one run a sample and builds the transfer from them (see `doc/notes/`). Its check of its own interpolation missed by at most 0.014 LSB over the 30 samples (the project's row, 0.05 LSB). The OTA's own flicker noise sets most of the RE noise (126 of 131 nV/rtHz at tt), as the plan expected.
+At tt the quiescent power is 131.6 uW against 200 uW (macro), 25 uW more than with the 289 kohm string, as the plan expected for 90 kohm. Over the 30 mismatch samples at tt the endpoint-fit INL is at most 0.23 LSB (limit 1 LSB, sample 7), and the OTA's offset sigma is 1.97 mV in the p-pair region and 1.44 mV in the n-pair region (limit 2.5 mV), on the macro. These are not the samples of earlier runs, because the netlist changed and with it the order of the mismatch draws. These come from the linearity bench, which reads every string tap and the loop's offset at 38 codes in one run a sample and builds the transfer from them. Its check of its own interpolation missed by at most 0.016 LSB over the 30 samples (the project's row, 0.05 LSB). The OTA's own flicker noise sets most of the RE noise (126 of 127 nV/rtHz at tt), as the plan expected, and the string's and the tree's shares fell from 43.3 and 20.5 nV/rtHz to 24.2 and 11.4 nV/rtHz at ss_hot.
 
 The sequencer's bench found no failure and its reset test no unknown output bit. The stock flow routed it with no violation, with 19.5 ns of setup slack and 0.23 ns of hold slack at the slow and fast corners with a 5% derate, at a 100 ns strobe period.
 
-The loop is compensated for the specification's cell. From `make plots` at commit 3dfd465 (outside CI, tt, code 128), its phase margin falls to 55 degrees at about 795 pF of double layer with 54 ohm of solution resistance, and at about 387 pF with 1 kohm, where the 432 pF cell gives 53 degrees. The datasheet's section on driving other electrodes has the whole sweep.
+The loop is compensated for the specification's cell. From `make plots` (outside CI, tt, code 128), its phase margin falls to 55 degrees at about 795 pF of double layer with 54 ohm of solution resistance, and at about 387 pF with 1 kohm, where the 432 pF cell gives 53 degrees. The datasheet's section on driving other electrodes has the whole sweep.
 
-The DNL and INL at tt, from the same run:
+The DNL and INL at tt:
 
 ![DNL and INL at tt](doc/linearity_tt.png)
 
-In that run each code was held 11 us, 4.6 time constants of the loop at its slowest corner, so what is left above code 150 is the microvolt resolution of the readings.
+Each code is held 4.6 time constants of the loop at its own corner (8.2 us at tt), so what is left is the microvolt resolution of the readings and, at the major carries, about 0.01 LSB of the tree's charge kick that has not settled.
 
-## Layout of the OTA
+## Layout
+
+### The OTA
 
 ![The drawn OTA](doc/ota_layout.png)
 
@@ -65,21 +71,28 @@ The OTA takes 39,299 um2 (230 x 171 um), the area that sign-off reports from LVS
 
 The p side (tail, p-pair and its steering device, folded sources, output PMOS) sits in the left column and the n side with the class-AB control in the right one, with a routing channel between them in which every net has one vertical metal3 trunk. Every block is a set of MOSFET rows in its own tap ring, with a tap rung between rows, so no diffusion lies more than 7.3 um from a tap. The n-pair, the p-pair, the steering devices, the folded sources and the bottom mirror are common-centroid with a dummy finger at each end, and the output devices sit at the bottom edge with 3 um to 5 um vdd, vss and out buses. Each Miller capacitor is four 38 x 38 um MIM units, interleaved ABBA up one column and BAAB up the other over the p side, with the bottom plates on out and the top plates on gate_p and gate_n. Every port is labelled on its metal3 trunk.
 
-The rest of the macro has not been drawn. Estimated from the unit sizes with a footprint for each device, the tree's 510 transmission gates would take about 15,000 um2, the test mux about 12,800 um2 (most of it the 20 pF of MIM), the 313 string units about 5,000 um2, the bias block about 2,500 um2 and the code buffer under 300 um2, so the macro would come to roughly 75,000 um2 before its top-level wiring. This is an estimate, not a drawn area.
+### The DAC core
+
+![The drawn DAC core](doc/dac_layout.png)
+
+The DAC core takes 61,785 um2 (253 x 245 um), as sign-off reports it. Magic's full rules and the kit's KLayout deck find no error, netgen matches the layout to `spice/dac.spice` (1,333 devices after its merging, and 19 ports), and extraction adds 12,007 fF of wiring capacitance.
+
+A unit cell holds one res_high_po unit with the level-0 gate of its tap above it. The cells repeat along rows of 16 units, each row ending in a dummy unit, and the rows are joined end to end on metal1 in a serpentine, so that neighbouring taps are neighbours and a gradient across the array gives a smooth bow. Every cell has the same orientation and the same resistor surroundings. The 57 units whose gates are not in use and the dummies keep the gate's poly over bare field, tied to vss, so that no transistor forms there. Levels 1 to 3 of the tree sit in a slice beside each row, levels 4 to 7 in two columns to the right, and the select lines run along the band. The level-0 outputs run on metal4 over a vss shield, clear of the resistor bodies, because Magic couples metal over a body to both of its terminals. A vss guard ring surrounds the array and the band, with a substrate tap strip in every row and an n-well tap beside every pfet. The taps are labelled t0 to t255 on metal, and the linearity bench reads them in the extracted netlist.
+
+The code buffer, the bias block and the test mux are not drawn. Estimated from the unit sizes with a footprint for each device, the test mux would take about 12,800 um2 (most of it the 20 pF of MIM), the bias block about 2,500 um2 and the code buffer, now three times wider, under 1,000 um2. With the drawn OTA and core the macro comes to roughly 117,000 um2 before its top-level wiring, of which 101,084 um2 are drawn and the rest is an estimate.
 
 ## Corners, crossings and faults
 
-CI runs four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), and 30 fixed-seed mismatch samples at tt. `make crossings` runs each block's shortest bench once more at four crossings outside CI. The table is in `doc/crossings.md`, and every row is met there. The first crossing run found the loop at 51 degrees at ss, -40 C with low R and C, which is why the Miller capacitors grew (see `doc/notes/`).
+CI runs four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), and 30 fixed-seed mismatch samples at tt. `make crossings` runs each block's shortest bench once more at four crossings outside CI, now with the core bench for the drawn core. The table is in `doc/crossings.md`.
 
-Four faults are planted, and the same CI run caught each:
+Five faults are planted, and the same CI run caught each:
 
-| fault | planted in | caught by |
-|---|---|---|
 | fault | planted in | caught by | figure under the fault |
 |---|---|---|---|
-| the NMOS output replica of the bias block drawn at 0.85 um instead of 8.5 um | `spice/bias.spice` | the power row at tt | 458 uW |
-| the string's bottom end two units short, 27 units below tap 0 instead of 29 | `spice/string256.spice` | the model's transfer row, through the fitted n_low | 1.83 to 1.89 LSB at the four corners |
+| the NMOS output replica of the bias block drawn at 0.85 um instead of 8.5 um | `spice/bias.spice` | the power row at tt | 483 uW |
+| the string's bottom end two units short, 27 units below tap 0 instead of 29, in the netlist and the drawn array | `scripts/gen_arrays.py` | the model's transfer row, through the fitted n_low | 1.83 to 1.88 LSB at the four corners |
 | the n-pair's drains exchanged | `layout/ota.py` | LVS of the OTA | no match |
+| the level-0 gates of taps 6 and 7 exchanged | `layout/dac.py` | LVS of the core | no match |
 | the sequencer's code bus wired in reverse | `rtl/jerstat_seq.sv` | the seq_bench row | 186 failures |
 
 The test sequencer `jerstat_seq` has its own page, Test sequencer, with its design, benches and timing constraints. The figures on that page come from `signoff sim` runs of the `seq` and `flow` benches, and the CI run above gave the same.
@@ -90,32 +103,31 @@ The test sequencer `jerstat_seq` has its own page, Test sequencer, with its desi
 
 ## CPU time
 
-The same CI run took 232.9 CPU minutes of simulation, against the plan's budget of 240 for the whole run with every stage built. Each figure is the time that `rusage all` printed at the end of each ngspice run, one thread a run, or the CPU time that a command bench prints for itself and its children, summed by `scripts/cpu_table.py` over the run folders of both configurations. The layout checks' time is sign-off's own.
+The same CI run took 368.2 CPU minutes of simulation and layout checks, against the plan's budget of 200, so the budget is not met and stands in `signoff/pending`. Each figure is the time that `rusage all` printed at the end of each ngspice run, one thread a run, or the CPU time that a command bench prints for itself and its children, summed by `scripts/cpu_table.py` over the run folders of all three configurations. The layout checks' time is sign-off's own.
 
 | runs of | runs | CPU minutes |
 |---|---|---|
-| sweep, both cells | 4 | 65.9 |
-| linearity | 30 | 57.8 |
-| model (fit, model sweep and transistor sweep) | 4 | 32.7 |
-| stability | 4 | 19.3 |
-| testmode | 4 | 17.6 |
-| cmsweep | 4 | 13.0 |
-| settle | 4 | 11.9 |
-| startup | 4 | 3.8 |
-| noise | 4 | 3.4 |
-| flow (on every core) | 1 | 2.0 |
-| model_fit | 4 | 1.3 |
-| model_fit under the string fault | 4 | 1.1 |
-| follower (OTA configuration) | 4 | 1.1 |
-| power | 1 | 0.8 |
-| power under the replica fault | 1 | 0.6 |
-| DRC, LVS and extraction of the OTA | 1 | 0.2 |
-| seq, and seq under the bus fault | 2 | 0.0 |
-| total | 80 | 232.9 |
+| jerstat: sweep, both cells, with the model fitted and swept beside them | 4 | 151.1 |
+| jerstat: linearity | 30 | 104.7 |
+| dac: core | 4 | 38.6 |
+| jerstat: stability | 4 | 22.1 |
+| jerstat: testmode | 4 | 18.6 |
+| jerstat: settle | 4 | 10.4 |
+| jerstat: noise | 4 | 7.0 |
+| jerstat: flow (on every core) | 1 | 4.3 |
+| jerstat: startup | 4 | 3.0 |
+| jerstat: model_fit | 4 | 2.0 |
+| jerstat: model_fit under the string fault | 4 | 1.7 |
+| dac: DRC, LVS and extraction | 1 | 1.4 |
+| ota: follower | 4 | 1.2 |
+| jerstat: power | 1 | 0.7 |
+| jerstat: power under the replica fault | 1 | 0.6 |
+| ota: cmsweep | 4 | 0.3 |
+| ota: DRC, LVS and extraction | 1 | 0.3 |
+| jerstat: seq, and seq under the bus fault | 2 | 0.0 |
+| total | 81 | 368.2 |
 
-The same benches took 224.8 CPU minutes in the run of commit 1f2d69e and 205.4 in that of commit 673ec9e, so the times vary by about 15% from run to run on this machine, and eight runs at once make each slower than it is alone. Every run has stayed inside the budget, but this one left only 7 minutes, so a slower run could go over. The levers are the test-mode bench's normal-mode half (16 codes of 20 us) and the model bench's transistor sweep, which holds each code as long as the sweep bench does. On two cores a run would take about two hours of wall time, at CI's limit of 120 minutes. The code sweeps stay transients of the whole circuit, because in the simulator mode that sign-off uses every point of a DC sweep restarts from the junction guess (see the note "DC sweeps in ngspice's HSPICE mode").
-
-Since that run the sweep bench has taken over the model's comparison, so the transistor sweep runs once a corner, and it holds each code 4.6 time constants of the loop at its own corner (8.2 us at tt, 8.4 us at ss_cold, 11 us at ss_hot and 8 us at ff_hot). The shorter hold saves little, because most of a sweep's Newton iterations fall in the few microseconds after each code edge. At tt with the 90 kohm DAC core it cut them by 6% (108,853 against 116,100), and the whole bench took 1,256 CPU seconds in a `signoff sim` run. cmsweep now runs in the OTA's configuration at the same cost as before, because it has always simulated only the OTA and the bias block, and every point of its DC sweep falls back to gmin stepping (256,799 Newton iterations at tt).
+The run before the core was drawn took 232.9 CPU minutes. Since then the model's duplicate transistor sweep went into the sweep bench, each corner's sweep holds 4.6 time constants of its own loop, cmsweep runs as a 1 ms ramp on the OTA's fixture instead of a DC sweep (0.3 CPU minutes instead of 13), and every bench of the macro but noise runs on KLU. The shorter hold saved only 6% of the sweep's iterations, because most of them fall in the microseconds after each code edge. The extracted core then cost far more than the plan's 5%: it holds 1,124 MOSFETs, 360 resistors and 5,532 capacitors. In `signoff sim` runs at tt on a loaded machine the sweep bench took 1,750 CPU seconds with the extracted core against 1,320 with the schematic core, and the core bench 619 s against 433 s. The first drawing, with every finger and dummy as a device of its own, made the core bench take 1,139 s. The note on the extracted core's cost has the three rounds of levers, with those tried and not taken. On eight cores the run took 57 minutes of wall time, and on two it would take about three hours, over CI's limit of 120 minutes. The next levers are structural: the load row from the OTA's fixture instead of a second whole-circuit sweep (about 75 CPU minutes), and the linearity bench's loop offsets on the OTA's fixture.
 
 ## Running it
 
@@ -133,22 +145,22 @@ Since that run the sweep bench has taken over the model's comparison, so the tra
 | `make model-inl` | endpoint-fit INL of the Verilog-A model over 1,000 mismatch draws of the string and both offsets |
 | `make flow` | the sequencer through the stock OpenROAD flow at the slow and fast corners (`NUM_CORES=2 make flow` on a shared machine) |
 
-The project needs ngspice 45, OpenVAF for the model, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pytest, matplotlib and gdstk, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which runs Magic, netgen and KLayout for the layout checks. `signoff run` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` is empty, because every row is built and met (the noise row is a stretch row and gates nothing), so a clean run ends with SIGNOFF PASS. `scripts/plot_layout.py` needs the klayout Python module (`$PYTHON_EXE` has it) and is not run in CI.
+The project needs ngspice 45, OpenVAF for the model, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pytest, matplotlib and gdstk, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which runs Magic, netgen and KLayout for the layout checks. `signoff run` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` holds one row, the CPU budget, which is no sign-off check, so a clean run still ends with SIGNOFF PASS (the noise row is a stretch row and gates nothing). `scripts/plot_layout.py` needs the klayout Python module (`$PYTHON_EXE` has it) and is not run in CI.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `spice/` | the six blocks and the top level `jerstat` |
-| `layout/` | the OTA's layout script |
+| `spice/` | the five blocks, the top level `jerstat` and its copy with the loop brought out, `jerstat_probed` |
+| `layout/` | the layout scripts of the OTA and the DAC core |
 | `rtl/` | the test sequencer in SystemVerilog |
 | `flow/` | the sequencer's flow settings and timing constraints |
 | `benches/` | ngspice decks, one a bench, each printing its figures as `name = value`, and the sequencer's Icarus benches |
-| `jerstat/` | the INL and DNL extractor, the composite INL of the linearity bench and the noise grouping, run after their benches, the model's fit and mismatch draws, and the runners of the sequencer's benches and flow |
-| `scripts/` | gm/ID tables, the array and tap-error generators, the plots, and the crossings, CPU and datasheet tables |
+| `jerstat/` | the INL and DNL extractor, the composite INL of the linearity bench and the noise grouping, run after their benches, the sweep bench with the model's fit, the model's mismatch draws, and the runners of the sequencer's benches and flow |
+| `scripts/` | gm/ID tables and the tree's path, the array and tap-error generators, the plots, and the crossings, CPU and datasheet tables |
 | `model/` | the Verilog-A model of the macro and its generated per-code string error |
 | `signoff/` | the locked limits, the configurations with their benches and planted faults, and the pending list |
-| `crossings/` | the configuration of the crossing corners, outside CI |
+| `crossings/` | the configurations of the crossing corners, outside CI |
 | `plots/` | the plot benches and their configuration, outside CI |
 | `tests/` | pytest cases of known answer in `tests/cases/`, the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the crossings, the test sequencer's description and notes on each design failure |
+| `doc/` | the datasheet, the design review table, the crossings, the test sequencer's and the model's pages, and notes on each design failure |

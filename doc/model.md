@@ -21,25 +21,25 @@ The defaults in the source are these tt values. The test mux keeps its design va
 
 Two command benches judge the model. `model_fit` fits and then steps the model through all 256 codes with the sweep bench's own deck, and prints its transfer_error_max_lsb against VDD (29 + k)/313 in the 5 Mohm cell. That figure is the project's row model_transfer (at most 1 LSB), so a circuit fault that moves a parameter fails a short bench. The `sweep` bench runs the transistor sweep into both cells once for the linearity and load rows, fits the model at the same corner, steps it through the same deck with the same hold, and prints model_error_max_mv, the largest difference in RE between model and transistors over the codes of the 5 Mohm cell (locked row model_agreement, at most 2 mV). Model and transistors are both read at the end of each code's hold.
 
-In `signoff sim` runs of the sweep bench with the 90 kohm DAC core, the model agreed with the transistors within 0.048 mV at tt (code 128, 8.2 us a code) and 0.231 mV at ss_hot (code 129, 11 us a code). The table below comes from the earlier `model` bench, which ran its own transistor sweep into the 5 Mohm cell with 11 us a code.
+The full CI run of commit 2dd354f, with the OTA and the DAC core extracted, gave these:
 
-| corner | model transfer error | model against transistors | CPU, model_fit | CPU, model |
-|---|---|---|---|---|
-| tt | 0.015 LSB | 0.031 mV | 13 s | 442 s |
-| ss_cold | 0.012 LSB | 0.022 mV | 14 s | 473 s |
-| ss_hot | 0.071 LSB | 0.376 mV | 13 s | 409 s |
-| ff_hot | 0.066 LSB | 0.220 mV | 13 s | 470 s |
+| corner | model transfer error | model against transistors | CPU, model_fit |
+|---|---|---|---|
+| tt | 0.015 LSB | 0.101 mV | 30 s |
+| ss_cold | 0.011 LSB | 0.100 mV | 37 s |
+| ss_hot | 0.064 LSB | 0.312 mV | 29 s |
+| ff_hot | 0.062 LSB | 0.188 mV | 27 s |
 
-These come from the full CI runs of commits 1f2d69e, 673ec9e and 5f997d7 (the OTA extracted and the other blocks schematics), which repeated the figures of the first `signoff sim` runs of each bench. The CPU times are those of the first runs, each alone on the machine. CPU is the sum of `rusage all` over the bench's ngspice runs. OpenVAF adds about 2.5 s a run. With the string fault planted in a copy, model_fit read n_low = 27.00 and n_total = 311.00 at tt and printed 1.84 LSB, and the row failed at all four corners (1.83 to 1.89 LSB).
+The worst agreement at tt and ss_cold falls at code 128, where the tree's charge kick at the major carry has not quite settled at the end of the transistors' hold, while the model has no such kick. With the string fault planted in a copy, the row failed at all four corners (1.83 to 1.88 LSB in the same run). Before the core was drawn, the `model` bench ran its own transistor sweep with 11 us a code and gave 0.031, 0.022, 0.376 and 0.220 mV (full CI runs of commits 1f2d69e, 673ec9e and 5f997d7). OpenVAF adds about 2.5 s a run.
 
 At ss_hot the transistors' transfer bows by about 0.07 LSB between the end codes (-0.07 LSB at code 0, -0.14 LSB at code 133), while the model, fitted at the end codes, stays near -0.065 LSB, so the largest difference lies at mid-scale. We have not yet separated the string's part of that bow from the OTA's.
 
-`make model-inl` runs the model over 1,000 mismatch draws (seed 1) at tt. The figures below come from its runs at commit ee607ca. Each draw gives each of the 313 string units its own error and turns the taps into the model's tap_error parameters. The unit's sigma is 1.44%, from res_high_po's 2.06 %um over the square root of the drawn area (1.41 um by 2.8 um) for the body and 6.3 %um over the width for the heads, each weighted by its share of the unit's resistance (645 ohm of body, 245 ohm of heads). Each pair's offset is drawn around its nominal value with the sigma from the linearity bench's 30 samples (1.85 mV for the p-pair, 1.32 mV for the n-pair). One instance a draw sweeps all codes in DC, and RE gives the endpoint-fit INL.
+`make model-inl` runs the model over 1,000 mismatch draws (seed 1) at tt. The figures below come from its runs at commit be64188. Each draw gives each of the 313 string units its own error and turns the taps into the model's tap_error parameters. The unit's sigma is 0.63%, from res_high_po's 2.06 %um over the square root of the body's area (5.73 um by 3.78 um plus 0.247 um, as the kit models it) and 6.3 %um over the square root of the heads' width (plus 0.156 um), each weighted by its share of the unit's resistance (228 ohm of body, 59 ohm of heads). Each pair's offset is drawn around its nominal value with the sigma from the linearity bench's 30 samples (1.97 mV for the p-pair, 1.44 mV for the n-pair). One instance a draw sweeps all codes in DC, and RE gives the endpoint-fit INL.
 
 | draws | mean | sigma | 99th percentile | worst | over 1 LSB |
 |---|---|---|---|---|---|
-| string (1.44% a unit) and offsets | 0.213 LSB | 0.070 LSB | 0.411 LSB | 0.533 LSB | 0 |
-| string with the body term alone (0.75%, `--head-matching 0`) and offsets | 0.131 LSB | 0.049 LSB | 0.279 LSB | 0.358 LSB | 0 |
-| offsets alone (`--matching 0 --head-matching 0`) | 0.069 LSB | 0.050 LSB | 0.209 LSB | 0.271 LSB | 0 |
+| string (0.63% a unit) and offsets | 0.121 LSB | 0.050 LSB | 0.281 LSB | 0.340 LSB | 0 |
+| string with the body term alone (0.34%, `--head-matching 0`) and offsets | 0.093 LSB | 0.050 LSB | 0.240 LSB | 0.303 LSB | 0 |
+| offsets alone (`--matching 0 --head-matching 0`) | 0.074 LSB | 0.053 LSB | 0.226 LSB | 0.291 LSB | 0 |
 
-The whole run takes about 6 CPU seconds. The first row is the default of the make target. The model's offset moves only through the blend of the two pairs' values. In the transistors' mismatch samples the offset also drifts along the range (see the note on the composite INL), and the worst of the 30 samples, 0.52 LSB, lies close to the model's worst of 1,000 draws. The model's figure is therefore a lower bound on the OTA's share of the INL, not a replacement for the linearity bench.
+The whole run takes about 14 CPU seconds. The first row is the default of the make target. With the wider unit the string's share of the INL has shrunk to about that of the offsets: with the 1.41 um unit of the first design (1.44% a unit) and offsets of 1.85 mV and 1.32 mV, the make target gave a mean of 0.213 LSB and a worst of 0.533 LSB at commit ee607ca. The model's offset moves only through the blend of the two pairs' values. In the transistors' mismatch samples the offset also drifts along the range (see the note on the composite INL), and the worst of the 30 samples, 0.23 LSB, lies inside the model's distribution. The model's figure is therefore a lower bound on the OTA's share of the INL, not a replacement for the linearity bench.

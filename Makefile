@@ -70,10 +70,10 @@ pytest:
 # the drawn blocks, each from its gdstk script into build/gds
 layout: $(LAYOUTS)
 
-build/gds/ota.gds: layout/ota.py
+build/gds/ota.gds: layout/ota.py layout/kit.py
 	$(PYTHON) layout/ota.py
 
-build/gds/dac.gds: layout/dac.py scripts/gen_arrays.py
+build/gds/dac.gds: layout/dac.py layout/kit.py scripts/gen_arrays.py
 	$(PYTHON) layout/dac.py
 
 # the drawn blocks' own configurations first, because they take minutes and the macro's takes hours
@@ -126,7 +126,7 @@ $(PLOTS)/%/done: $$(call deck_of,$$(firstword $$(subst /, ,$$*))) $(CIRCUIT) | $
 	$(PLOT_SIM) $(firstword $(subst /, ,$*)) --corner $(lastword $(subst /, ,$*)) --samples 0 --out $(PLOTS)/$*
 	touch $@
 
-doc/ota_layout.png: layout/ota.py scripts/plot_layout.py | build/gds/ota.gds
+doc/ota_layout.png: layout/ota.py layout/kit.py scripts/plot_layout.py | build/gds/ota.gds
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/ota.gds $@
 
 # the tests that CI runs

@@ -7,15 +7,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from gen_arrays import LEVELS, TAPS, UNIT_LENGTH, UNIT_WIDTH, UNITS, UNITS_BELOW  # noqa: E402
-from ota import (DIFF, LI, LICON, LVTN, M1, M2, M3, M3_LABEL, M3_PIN, M4, MCON, NPC, NSDM, NWELL,  # noqa: E402
-                 POLY, PSDM, TAP, VIA1, VIA2, VIA3, Art, cut_array, cut_column, cut_row, tap_strip, write)
-
-POLY_RES = (66, 13)
-RPM = (86, 20)
-M1_LABEL = (68, 5)
-M1_PIN = (68, 16)
-M2_LABEL = (69, 5)
-M2_PIN = (69, 16)
+from kit import (DIFF, LI, LICON, LVTN, M1, M1_LABEL, M1_PIN, M2, M2_LABEL, M2_PIN, M3, M3_LABEL,  # noqa: E402
+                 M3_PIN, M4, MCON, NPC, NSDM, NWELL, POLY, POLY_RES, PSDM, RPM, TAP, VIA1, VIA2, VIA3, Art,
+                 cut_array, cut_column, cut_row, tap_strip, write)
 
 # ---------------------------------------------------------------------------------------------------------
 # Cuts and vias at a point

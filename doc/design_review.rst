@@ -164,3 +164,48 @@ With every row of the specification met, the plan gained three stages: the DAC c
      - moderate
      - The string and tree take the next stage's sizes before the array is drawn.
      - ``signoff run signoff/dac.toml`` on the drawn core at its final sizes (DRC, LVS and the row ``core_dnl``)
+
+Fourth review: the run back inside its budget
+---------------------------------------------
+
+With the core drawn every row was met, but the whole run took 368.2 CPU minutes against 200, because the extracted core made every whole-circuit transient 1.3 to 2 times as costly. The plan moved the load row and the linearity bench's offsets onto the OTA's fixture and took solver settings only under a stated tolerance. A reviewer with no part in that change read the specification, the revised plan, the built netlists and benches and the measured figures, and read the datasheet's curves against the landed design. The cases below belong to this stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Linearity in two decks, any sample: ngspice draws each instance's mismatch in netlist order from the sample's seed, so the fixture's OTA is not the OTA that the whole circuit draws in that sample. A check that reran the whole circuit at that seed would compare the composite with a different offset step, and its agreement would prove nothing.
+     - serious
+     - The two decks are independent draws, as the string and the OTA are in silicon, and the locked INL row says so. ``make linearity-check`` checks the parts apart: the fixture through all 256 of a sample's own taps against the composite for the three samples with the largest offset step, and the composite against the whole circuit's 256-code sweep at nominal.
+     - ``make linearity-check``, recorded in the note on the composite INL
+   * - D2
+     - CPU at the end of the last stage: the expected table reaches 200 only by counting the sweep's 1 us maximum step without saying so, and the trim and the large-electrode mode add about 22, so the run would end near 220.
+     - serious
+     - Every row of the CPU table names the levers it counts. This stage aims at 180, and the budget stays 200 at the end of every stage.
+     - The README's CPU table from the final CI run
+   * - D3
+     - The budget is measured on one machine and judged on another. A machine 1.5 times slower with 2 cores would need about 140 of today's CPU minutes to fit CI's 120.
+     - serious
+     - The budget is measured on the machine that runs CI, and the residual risk is stated with the CPU table.
+     - The README's CPU table names the run, the machine's cores and its wall time
+   * - D5
+     - A core bench with vdac loaded by a fixed capacitor would follow neither the pairs' input capacitance across the range nor the loop's recovery from the major carries' kick, which set the 3 us hold.
+     - moderate
+     - The core bench keeps the OTA follower as vdac's load.
+     - ``core`` in the core's configuration, every corner
+   * - D6
+     - With vdac an ideal source on the fixtures the DC figures are exact, but the loop loses vdac's source impedance, and the check that vdac sits on its tap becomes empty.
+     - moderate
+     - vdac sits behind a resistor equal to the string's Thevenin resistance at mid-scale plus the corner's worst tree path, and the README labels the figures as the fixture's.
+     - The note on the load row's fixture, which compares the fixture's shift with the whole circuit's at tt and ff_hot on every code
+   * - D8
+     - The datasheet's curves and the README's DNL and INL plot came from the design before the core was resized and drawn, while the text beside them quoted that design's figures and claimed agreement with the CI run.
+     - moderate
+     - Every curve is redrawn after a change that moves it, and each caption names its run and commit.
+     - The datasheet and the README

@@ -23,28 +23,39 @@ sweep: $(LAYOUTS)
 		--table build/linearity_$(CORNER).csv
 	$(PYTHON) scripts/plot_linearity.py build/linearity_$(CORNER).csv doc/linearity_$(CORNER).png
 
-# composite INL against the full 256-code loop, outside CI
-# SEEDS defaults to the three samples with the largest offset step in the last
-# 30-sample run. signoff sim cannot run one sample alone, so samples 1 up to the
-# largest seed all run the short loop, and only the chosen ones add the full loop.
+# the composite INL checked in its two parts, outside CI. For the three samples with the largest
+# offset step in the last 30-sample run (SEEDS), the fixture steps through all 256 of the sample's
+# own taps. signoff sim cannot run one sample alone, so samples 1 up to the largest seed all run
+# again, and only the chosen ones add the full loop. At nominal, the composite is compared with the
+# whole circuit's 256-code sweep at tt, from make sweep unless SWEEP_TT names another sweep.txt.
 LINEARITY_RUN ?= build/signoff/jerstat/spec/linearity
 SEEDS ?= $(shell $(PYTHON) -m jerstat.composite --largest-steps $(LINEARITY_RUN) 2>/dev/null)
+SWEEP_TT ?= build/signoff/jerstat.sim.sweep/spec/sweep/tt/sweep.txt
 JOBS ?= 2
 CHECK_OUT := build/linearity_check
 LAST_SEED = $(shell printf '%s\n' $(SEEDS) 2 | sort -n | tail -n 1)
 FULL_AT = $(foreach n,1 2 3,$(if $(word $(n),$(SEEDS)),--at full_seed$(n)=$(word $(n),$(SEEDS))))
+NOMINAL = $(CHECK_OUT)/nominal/spec/linearity/tt
 
 linearity-check: $(LAYOUTS)
 	@test -n "$(SEEDS)" || { $(PYTHON) -m jerstat.composite --largest-steps $(LINEARITY_RUN); \
 		echo "linearity-check: no seeds, run the 30 samples or give SEEDS" >&2; exit 1; }
 	@test -z "$(word 4,$(SEEDS))" || { echo "linearity-check: at most three seeds" >&2; exit 1; }
-	$(SIM) linearity --corner tt --samples $(LAST_SEED) $(FULL_AT) -j $(JOBS) --out $(CHECK_OUT)
+	@test -f $(SWEEP_TT) || { echo "linearity-check: no sweep at $(SWEEP_TT), run make sweep or give SWEEP_TT" >&2; \
+		exit 1; }
+	$(SIM) linearity --corner tt --samples $(LAST_SEED) $(FULL_AT) -j $(JOBS) --out $(CHECK_OUT)/samples
 	@for seed in $(SEEDS); do \
-		run=$$(ls -d $(CHECK_OUT)/spec/linearity/tt*_sample_$$seed) || exit 1; \
+		run=$$(ls -d $(CHECK_OUT)/samples/spec/linearity/tt*_sample_$$seed) || exit 1; \
+		last=$$(ls -d $(LINEARITY_RUN)/tt*_sample_$$seed) || exit 1; \
+		cmp -s $$run/taps.txt $$last/taps.txt && cmp -s $$run/loop.txt $$last/loop.txt || { \
+			echo "linearity-check: sample $$seed drew otherwise than in $$last" >&2; exit 1; }; \
 		$(PYTHON) -m jerstat.composite $$run/taps.txt $$run/loop.txt --full $$run/full.txt \
 			> $(CHECK_OUT)/sample_$$seed.txt || exit 1; \
-		echo "sample $$seed ($$run)"; cat $(CHECK_OUT)/sample_$$seed.txt; \
+		echo "sample $$seed, the fixture through every tap ($$run)"; grep ' = ' $(CHECK_OUT)/sample_$$seed.txt; \
 	done
+	$(SIM) linearity --corner tt --samples 0 --out $(CHECK_OUT)/nominal
+	$(PYTHON) -m jerstat.composite $(NOMINAL)/taps.txt $(NOMINAL)/loop.txt --sweep $(SWEEP_TT) > $(CHECK_OUT)/nominal.txt
+	@echo "nominal against the whole circuit's sweep ($(SWEEP_TT))"; grep ' = ' $(CHECK_OUT)/nominal.txt
 
 # INL of the Verilog-A model over mismatch draws of the string units and both pair offsets, outside CI
 DRAWS ?= 1000

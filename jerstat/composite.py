@@ -55,11 +55,7 @@ def interpolate(taps, offset, grid, code):
 
 def composite(taps, vdd, loop, grid=GRID, checks=CHECKS):
     lsb = vdd[0] / UNITS_TOTAL
-    for code in (*grid, *checks):
-        gap = (loop[code]["vdac"] - taps[code]) / lsb
-        if abs(gap) > SELECT_TOLERANCE_LSB:
-            raise CompositeError(f"code {code}: vdac is {gap:.2f} LSB from its tap, so the loop "
-                                 f"did not select that code")
+    check_selected(taps, vdd, loop, (*grid, *checks))
 
     offset = {code: row["offset"] for code, row in loop.items()}
     grid = sorted(grid)
@@ -99,36 +95,59 @@ def report(figures):
     ]
 
 
-def compare(figures, vdd, full):
-    """Per code: composite INL, full-loop INL, their difference and the RE difference, in LSB."""
-    re_full = [full[code]["vdac"] + full[code]["offset"] for code in range(CODES)]
-    inl_full = analyse(re_full, vdd).inl
+def check_selected(taps, vdd, loop, codes):
+    """Every loop code's vdac within 0.5 LSB of its own tap."""
     lsb = vdd[0] / UNITS_TOTAL
-    return [(code, figures["inl"][code], inl_full[code], figures["inl"][code] - inl_full[code],
-             (figures["re"][code] - re_full[code]) / lsb) for code in range(CODES)]
+    for code in codes:
+        gap = (loop[code]["vdac"] - taps[code]) / lsb
+        if abs(gap) > SELECT_TOLERANCE_LSB:
+            raise CompositeError(f"code {code}: vdac is {gap:.2f} LSB from its tap, so the loop "
+                                 f"did not select that code")
 
 
-def compare_report(rows):
-    inl_full = [row[2] for row in rows]
-    full_code, full = Linearity.worst(inl_full)
+def full_loop_re(taps, vdd, full):
+    """RE read directly at every code of a full loop on the same taps: tap plus that code's own offset."""
+    check_selected(taps, vdd, full, range(CODES))
+    return [taps[code] + full[code]["offset"] for code in range(CODES)]
+
+
+def read_sweep_re(path):
+    """RE of a whole-circuit sweep at every code, from its columns code, re and vdd."""
+    re, _ = read_all_codes(path, "re", CompositeError, "codes")
+    return re
+
+
+def compare(figures, vdd, re_other):
+    """Per code: composite INL, the other transfer's INL, their difference and the RE difference, in LSB."""
+    inl_other = analyse(re_other, vdd).inl
+    lsb = vdd[0] / UNITS_TOTAL
+    return [(code, figures["inl"][code], inl_other[code], figures["inl"][code] - inl_other[code],
+             (figures["re"][code] - re_other[code]) / lsb) for code in range(CODES)]
+
+
+def compare_report(rows, against, grid=GRID):
+    other_code, other = Linearity.worst([row[2] for row in rows])
     inl_code, inl_gap = Linearity.worst([row[3] for row in rows])
     re_code, re_gap = Linearity.worst([row[4] for row in rows])
+    grid_code = max(grid, key=lambda code: abs(rows[code][4]))
     return [
-        ("full_inl_max_lsb", f"{abs(full):.4f}"),
-        ("full_inl_worst_code", f"{full_code}"),
+        (f"{against}_inl_max_lsb", f"{abs(other):.4f}"),
+        (f"{against}_inl_worst_code", f"{other_code}"),
         ("inl_difference_max_lsb", f"{abs(inl_gap):.4f}"),
         ("inl_difference_worst_code", f"{inl_code}"),
         ("inl_difference_worst_signed_lsb", f"{inl_gap:.4f}"),
         ("re_difference_max_lsb", f"{abs(re_gap):.4f}"),
         ("re_difference_worst_code", f"{re_code}"),
         ("re_difference_worst_signed_lsb", f"{re_gap:.4f}"),
+        ("grid_re_difference_max_lsb", f"{abs(rows[grid_code][4]):.4f}"),
+        ("grid_re_difference_worst_code", f"{grid_code}"),
     ]
 
 
 def largest_steps(folder, count=3):
     """Seeds of the samples with the largest offset_step_mv in a mismatch run of this bench."""
     logs = {}
-    for log in Path(folder).glob("*sample_*/post.log"):
+    for log in Path(folder).glob("*sample_*/command.log"):
         match = regex.search(r"sample_(\d+)$", log.parent.name)
         if match:
             logs[int(match.group(1))] = log
@@ -151,8 +170,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("taps", nargs="?", help="wrdata file with columns code, tap, vdd for all 256 codes")
     parser.add_argument("loop", nargs="?", help="wrdata file with columns code, vdac, offset for the loop codes")
-    parser.add_argument("--full", help="the same run's full loop, columns code, vdac, offset for all "
-                                       "256 codes, to print the INL difference per code")
+    against = parser.add_mutually_exclusive_group()
+    against.add_argument("--full", help="a full loop of the same fixture on the same taps, columns code, vdac, "
+                                        "offset for all 256 codes, to print the difference per code")
+    against.add_argument("--sweep", help="a whole-circuit sweep, columns code, re, vdd for all 256 codes, "
+                                         "to print the difference per code")
     parser.add_argument("--largest-steps", metavar="FOLDER",
                         help="only print the seeds of the three samples with the largest offset step "
                              "in this bench's folder of a mismatch run")
@@ -172,15 +194,19 @@ def main(argv=None):
         loop = read_loop(args.loop)
         figures = composite(taps, vdd, loop)
         lines = report(figures)
+        against = "full" if args.full else "sweep" if args.sweep else None
         if args.full:
-            rows = compare(figures, vdd, read_loop(args.full, codes=range(CODES)))
-            lines += compare_report(rows)
+            rows = compare(figures, vdd, full_loop_re(taps, vdd, read_loop(args.full, codes=range(CODES))))
+        elif args.sweep:
+            rows = compare(figures, vdd, read_sweep_re(args.sweep))
+        if against:
+            lines += compare_report(rows, against)
     except (CompositeError, SweepError) as error:
         print(f"composite: {error}", file=sys.stderr)
         return 1
 
-    if args.full:
-        print("code composite_inl_lsb full_inl_lsb inl_difference_lsb re_difference_lsb")
+    if against:
+        print(f"code composite_inl_lsb {against}_inl_lsb inl_difference_lsb re_difference_lsb")
         for row in rows:
             print(f"{row[0]} {row[1]:.4f} {row[2]:.4f} {row[3]:.4f} {row[4]:.4f}")
     for name, value in lines:

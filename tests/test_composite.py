@@ -110,33 +110,46 @@ def test_check_codes_stay_out_of_the_composite():
     assert result["misses"][54] == pytest.approx(0.5, abs=1e-6)
 
 
-# against a full loop
+# against a full loop of the fixture, and against a whole-circuit sweep
 
-def full_run(capsys, full):
+def compared(capsys, option, other):
     assert main([str(CASES / "composite_ideal.taps"), str(CASES / "composite_zero.loop"),
-                 "--full", str(CASES / full)]) == 0
+                 option, str(CASES / other)]) == 0
     out = capsys.readouterr().out.splitlines()
     return out, dict(line.split(" = ") for line in out if " = " in line)
 
 
-def test_composite_against_identical_full_loop(capsys):
-    out, values = full_run(capsys, "composite_zero.full")
+@pytest.mark.parametrize("option, other", [("--full", "composite_zero.full"), ("--sweep", "composite_zero.sweep")])
+def test_composite_against_identical_transfer(capsys, option, other):
+    out, values = compared(capsys, option, other)
     assert float(values["inl_difference_max_lsb"]) < 1e-4
     assert float(values["re_difference_max_lsb"]) < 1e-4
-    assert len([line for line in out if " = " not in line]) == 257
+    assert float(values["grid_re_difference_max_lsb"]) < 1e-4
+    rows = [line for line in out if " = " not in line]
+    assert len(rows) == 257 and rows[0].split()[2] == f"{option[2:]}_inl_lsb"
 
 
-@pytest.mark.parametrize("full, code, value", [("composite_raised_100.full", 100, -0.5),
-                                               ("composite_worst_early.full", 40, -0.45),
-                                               ("composite_worst_late.full", 180, -0.45)])
-def test_difference_from_full_loop(capsys, full, code, value):
-    out, values = full_run(capsys, full)
+@pytest.mark.parametrize("option, against", [("--full", "full"), ("--sweep", "sweep")])
+@pytest.mark.parametrize("name, code, value", [("composite_raised_100", 100, -0.5),
+                                               ("composite_worst_early", 40, -0.45),
+                                               ("composite_worst_late", 180, -0.45)])
+def test_difference_per_code(capsys, option, against, name, code, value):
+    out, values = compared(capsys, option, f"{name}.{against}")
     assert int(values["inl_difference_worst_code"]) == code
     assert float(values["inl_difference_worst_signed_lsb"]) == pytest.approx(value, abs=1e-3)
     assert float(values["re_difference_worst_signed_lsb"]) == pytest.approx(value, abs=1e-3)
-    assert float(values["full_inl_max_lsb"]) == pytest.approx(-value, abs=1e-3)
+    assert float(values[f"{against}_inl_max_lsb"]) == pytest.approx(-value, abs=1e-3)
     row = next(line.split() for line in out if line.startswith(f"{code} "))
     assert float(row[3]) == pytest.approx(value, abs=1e-3)
+
+
+@pytest.mark.parametrize("full, code, value", [("composite_grid_early.full", 40, -0.3),
+                                               ("composite_grid_late.full", 200, 0.3)])
+def test_largest_grid_difference_in_either_order(capsys, full, code, value):
+    _, values = compared(capsys, "--full", full)
+    assert int(values["grid_re_difference_worst_code"]) == code
+    assert float(values["grid_re_difference_max_lsb"]) == pytest.approx(abs(value), abs=1e-4)
+    assert int(values["re_difference_worst_code"]) == 100
 
 
 # samples for the full loop
@@ -183,10 +196,24 @@ def test_bad_input_fails(capsys, taps, loop):
     assert capsys.readouterr().out == ""
 
 
-@pytest.mark.parametrize("full", ["composite_short.full", "composite_garbled.loop", "composite_absent.full"])
-def test_bad_full_loop_fails(capsys, full):
+@pytest.mark.parametrize("option, other", [("--full", "composite_short.full"),
+                                           ("--full", "composite_garbled.loop"),
+                                           ("--full", "composite_absent.full"),
+                                           ("--full", "composite_wrong_code.full"),
+                                           ("--sweep", "composite_short.sweep"),
+                                           ("--sweep", "composite_no_re.sweep"),
+                                           ("--sweep", "composite_garbled.sweep"),
+                                           ("--sweep", "composite_absent.sweep")])
+def test_bad_comparison_fails(capsys, option, other):
     assert main([str(CASES / "composite_ideal.taps"), str(CASES / "composite_zero.loop"),
-                 "--full", str(CASES / full)]) == 1
+                 option, str(CASES / other)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_one_comparison_at_a_time(capsys):
+    with pytest.raises(SystemExit):
+        main([str(CASES / "composite_ideal.taps"), str(CASES / "composite_zero.loop"),
+              "--full", str(CASES / "composite_zero.full"), "--sweep", str(CASES / "composite_zero.sweep")])
     assert capsys.readouterr().out == ""
 
 

@@ -107,17 +107,39 @@ def main():
     full("composite_raised_100.full", {100: 0.5})
     full("composite_worst_early.full", {40: 0.45, 180: 0.25})
     full("composite_worst_late.full", {40: 0.25, 180: 0.45})
+    full("composite_grid_early.full", {100: 0.5, 40: 0.3, 200: 0.2})
+    full("composite_grid_late.full", {100: 0.5, 40: 0.2, 200: -0.3})
     full("composite_short.full", {}, codes=range(255))
+    offsets = {code: 0.0 for code in range(256)}
+    write_loop("composite_wrong_code.full", offsets, taps, selected={77: 78})
 
-    # post logs of mismatch runs
+    # whole-circuit sweeps, every code
+    def sweep(name, lsb_at, codes=range(256)):
+        lines = [HEADER, "code code re vdd"]
+        for code in codes:
+            level = taps[code] + lsb_at.get(code, 0.0) * LSB
+            lines.append(f"{code:.10e} {code:.10e} {level:.10e} {VDD:.10e}")
+        (HERE / name).write_text("\n".join(lines) + "\n")
+
+    sweep("composite_zero.sweep", {})
+    sweep("composite_raised_100.sweep", {100: 0.5})
+    sweep("composite_worst_early.sweep", {40: 0.45, 180: 0.25})
+    sweep("composite_worst_late.sweep", {40: 0.25, 180: 0.45})
+    sweep("composite_short.sweep", {}, codes=range(255))
+    zero_sweep = (HERE / "composite_zero.sweep").read_text()
+    (HERE / "composite_no_re.sweep").write_text(zero_sweep.replace("code code re vdd", "code code vdac vdd"))
+    (HERE / "composite_garbled.sweep").write_text(zero_sweep.replace("e-01 1.8", "e-0l 1.8", 1))
+
+    # command logs of mismatch runs
     for folder, steps in (("composite_steps_run", {1: 0.5, 2: -4.1, 3: 2.2, 4: 3.9, 5: -1.0}),
                           ("composite_steps_run_flipped", {1: -0.5, 2: 3.9, 3: -2.2, 4: -4.1, 5: 1.0}),
                           ("composite_steps_run_missing", {1: 0.5, 2: -4.1, 3: None, 4: 3.9})):
         for seed, step in steps.items():
-            log = HERE / folder / f"tt_sample_{seed}" / "post.log"
+            log = HERE / folder / f"tt_sample_{seed}" / "command.log"
             log.parent.mkdir(parents=True, exist_ok=True)
             figure = f"offset_step_mv = {step:.4f}\n" if step is not None else ""
-            log.write_text(f"{HEADER}\ninl_max_lsb = 0.2000\n{figure}interp_error_max_lsb = 0.0010\n")
+            log.write_text(f"{HEADER}\ninl_max_lsb = 0.2000\n{figure}interp_error_max_lsb = 0.0010\n"
+                           "linearity: core run 12.00 s by rusage\nlinearity: 24.0 CPU seconds\n")
 
     # bad tap files
     write_taps("composite_short.taps", taps, codes=range(255))

@@ -32,7 +32,7 @@ LINEARITY_RUN ?= build/signoff/jerstat/spec/linearity
 SEEDS ?= $(shell $(PYTHON) -m jerstat.composite --largest-steps $(LINEARITY_RUN) 2>/dev/null)
 SWEEP_TT ?= build/signoff/jerstat.sim.sweep/spec/sweep/tt/sweep.txt
 JOBS ?= 2
-CHECK_OUT := build/linearity_check
+CHECK_OUT ?= build/linearity_check
 LAST_SEED = $(shell printf '%s\n' $(SEEDS) 2 | sort -n | tail -n 1)
 FULL_AT = $(foreach n,1 2 3,$(if $(word $(n),$(SEEDS)),--at full_seed$(n)=$(word $(n),$(SEEDS))))
 NOMINAL = $(CHECK_OUT)/nominal/spec/linearity/tt

@@ -26,7 +26,7 @@ HOLD = 13e-6
 FULL_HOLD = 10e-6
 EDGE = 2e-9
 EARLY = 50e-9
-# every tap is still to 0.1 nV from 20 us at tt
+# the taps sit still within 0.1 nV from 20 us on at tt
 TAPS_AT = 29.95e-6
 TAPS_STOP = 30e-6
 

@@ -29,8 +29,8 @@ HEAD_OHM_UM = 345.83
 BODY_EXTRA_UM = 0.247
 HEAD_EXTRA_UM = 0.1558
 # offset sigma of each pair region over the 30 mismatch samples at tt
-SIGMA_VOS_P = 1.97e-3
-SIGMA_VOS_N = 1.44e-3
+SIGMA_VOS_P = 1.80e-3
+SIGMA_VOS_N = 1.54e-3
 
 DRAWS_PER_DECK = 100
 VDD = 1.8

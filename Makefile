@@ -117,7 +117,9 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 STEP_CORNER ?= ss_hot
 LOOP_CORNER ?= ss_cold
 NOISE_CORNERS ?= tt ff_hot
-PLOT_RUNS := sweep/tt step/$(STEP_CORNER) loop_gain/$(LOOP_CORNER) electrode/tt $(NOISE_CORNERS:%=noise_density/%)
+SUPPLY_CORNERS ?= tt ff_hot
+PLOT_RUNS := sweep/tt step/$(STEP_CORNER) loop_gain/$(LOOP_CORNER) electrode/tt $(NOISE_CORNERS:%=noise_density/%) \
+	$(SUPPLY_CORNERS:%=supply/%)
 CIRCUIT := $(wildcard spice/*.spice layout/*.py) signoff/jerstat.toml plots/plots.toml
 SWEEP_BENCH := benches/sweep.sp jerstat/sweep.py jerstat/model_fit.py model/jerstat.va
 deck_of = $(if $(filter sweep,$(1)),$(SWEEP_BENCH),plots/$(1).sp)
@@ -129,6 +131,7 @@ plots: $(PLOT_RUNS:%=$(PLOTS)/%/done) doc/ota_layout.png
 		--loop-gain $(PLOTS)/loop_gain/$(LOOP_CORNER) --electrode $(PLOTS)/electrode/tt \
 		--noise $(NOISE_CORNERS:%=$(PLOTS)/noise_density/%) --doc doc --summary $(PLOTS)/summary.txt \
 		--run "make plots at commit $$(git rev-parse --short HEAD)"
+	grep -H -E '^(idle_ma|i_peak|q_fast|q_total)' $(SUPPLY_CORNERS:%=$(PLOTS)/supply/%/spec/supply/*/run.log) >> $(PLOTS)/summary.txt
 	@cat $(PLOTS)/summary.txt
 
 # signoff sim empties its --out folder first, so the stamp is written after it

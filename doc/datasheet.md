@@ -54,6 +54,21 @@ Code k sets
 
 so RE runs from 0.150 V to 1.470 V in 5.18 mV steps at 1.62 V, and from 0.183 V to 1.797 V in 6.33 mV steps at 1.98 V. At 1.62 V this is exactly the specification's range of 0.15 V to VDD - 0.15 V with an LSB of (VDD - 0.3 V)/255. A pure string cannot keep a fixed 0.15 V from each rail at every supply, so at higher supplies the ends stay further from the rails. DNL and INL are endpoint-fit and do not depend on this choice. The transfer error rows below are measured against this line.
 
+## Supply current
+
+At tt the macro draws 73 uA from vdd when idle, 20 uA of it in the string, and 91 uA at ff_hot. A code change adds two bursts. Within a few nanoseconds of the edge the code buffer charges and discharges the tree's select lines, and the tree's switching kicks vdac. Over the next microseconds the OTA slews the cell to the new potential. On a rising step it takes the cell's charge from vdd (432 pF over 1.47 V is about 0.63 nC at tt) while its output NMOS idles off, so the net charge above the idle current is smaller. On a falling step the cell discharges into vss and vdd sees little more than the code buffer.
+
+The table gives the peak supply current and the charge above the idle current for a full-scale change into the 5 Mohm cell, from `signoff sim plots/plots.toml supply --corner tt` and `--corner ff_hot` at commit 262ed63 (transistors, OTA and core extracted, no mismatch). The peaks fall 2 ns to 4 ns after the code edge and last a few nanoseconds.
+
+| code change | corner | peak supply current | charge in the first 100 ns | charge in 30 us |
+|---|---|---|---|---|
+| 0 to 255 | tt | 4.45 mA | 17.7 pC | 0.434 nC |
+| 255 to 0 | tt | 8.23 mA | 17.6 pC | 0.003 nC |
+| 0 to 255 | ff_hot | 6.48 mA | 22.4 pC | 0.320 nC |
+| 255 to 0 | ff_hot | 8.70 mA | 21.1 pC | 0.022 nC |
+
+For example, 2.2 nF of local decoupling holds the supply within 10 mV through the fast burst at ff_hot (22 pC), and the slow charge of the rising step is about 15 uA on average over the 30 us, which the supply's own regulation carries.
+
 ## Characteristics
 
 Every row of the specification, with the rows the project added, at each of the four corners that CI runs: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C). Rows with mismatch run 30 fixed-seed samples at tt. "Transistors, OTA and core extracted" means the whole circuit at transistor level, with the OTA and the DAC core as their drawn layouts extracted (capacitance only) and the code buffer, bias block and test mux as schematics with estimated wire loads. The last three rows run on a drawn block alone, in its own configuration. The margin is to the limit at the worst corner, in the row's unit.
@@ -153,7 +168,7 @@ The sequencer's timing closes at a 100 ns strobe period at the slow and fast cor
 
 `model/jerstat.va` is a Verilog-A model of the macro with the same ports, for ngspice through OpenVAF. Its tap is VDD (n_low + k)/n_total, its OTA an offset that blends between the two pairs' values over the crossover, a DC gain, one pole, a slew rate and output current limits, and its test mux switches the loop onto a dummy electrode. Its parameters are fitted at each corner from block runs of the transistor netlist, and it agrees with the transistors within the model rows above. The page "Verilog-A model" has its equations and parameters.
 
-Over 1,000 mismatch draws of the string units (0.63% a unit) and both pair offsets (1.97 mV and 1.44 mV sigma) at tt, the model's endpoint-fit INL has a mean of 0.12 LSB, a 99th percentile of 0.28 LSB and a worst of 0.34 LSB, and no draw exceeds 1 LSB (`make model-inl` at commit be64188, seed 1). These figures come from the model, not from transistors. The model's offset changes only between the two pairs, while in the transistor samples it also drifts along the range, so the INL row from 30 transistor samples (worst 0.23 LSB) remains the one that signs off.
+Over 1,000 mismatch draws of the string units (0.63% a unit) and both pair offsets (1.80 mV and 1.54 mV sigma) at tt, the model's endpoint-fit INL has a mean of 0.12 LSB, a 99th percentile of 0.28 LSB and a worst of 0.33 LSB, and no draw exceeds 1 LSB (`make model-inl` at commit df052ec, seed 1). These figures come from the model, not from transistors. The model's offset changes only between the two pairs, while in the transistor samples it also drifts along the range, so the INL row from 30 transistor samples (worst 0.25 LSB) remains the one that signs off.
 
 ## Area
 

@@ -34,12 +34,12 @@ The worst agreement at tt and ss_cold falls at code 128, where the tree's charge
 
 At ss_hot the transistors' transfer bows by about 0.07 LSB between the end codes (-0.07 LSB at code 0, -0.14 LSB at code 133), while the model, fitted at the end codes, stays near -0.065 LSB, so the largest difference lies at mid-scale. We have not yet separated the string's part of that bow from the OTA's.
 
-`make model-inl` runs the model over 1,000 mismatch draws (seed 1) at tt. The figures below come from its runs at commit be64188. Each draw gives each of the 313 string units its own error and turns the taps into the model's tap_error parameters. The unit's sigma is 0.63%, from res_high_po's 2.06 %um over the square root of the body's area (5.73 um by 3.78 um plus 0.247 um, as the kit models it) and 6.3 %um over the square root of the heads' width (plus 0.156 um), each weighted by its share of the unit's resistance (228 ohm of body, 59 ohm of heads). Each pair's offset is drawn around its nominal value with the sigma from the linearity bench's 30 samples (1.97 mV for the p-pair, 1.44 mV for the n-pair). One instance a draw sweeps all codes in DC, and RE gives the endpoint-fit INL.
+`make model-inl` runs the model over 1,000 mismatch draws (seed 1) at tt. The figures below come from its runs at commit df052ec. Each draw gives each of the 313 string units its own error and turns the taps into the model's tap_error parameters. The unit's sigma is 0.63%, from res_high_po's 2.06 %um over the square root of the body's area (5.73 um by 3.78 um plus 0.247 um, as the kit models it) and 6.3 %um over the square root of the heads' width (plus 0.156 um), each weighted by its share of the unit's resistance (228 ohm of body, 59 ohm of heads). Each pair's offset is drawn around its nominal value with the sigma from the linearity bench's 30 samples (1.80 mV for the p-pair, 1.54 mV for the n-pair, from the two-deck bench). One instance a draw sweeps all codes in DC, and RE gives the endpoint-fit INL.
 
 | draws | mean | sigma | 99th percentile | worst | over 1 LSB |
 |---|---|---|---|---|---|
-| string (0.63% a unit) and offsets | 0.121 LSB | 0.050 LSB | 0.281 LSB | 0.340 LSB | 0 |
-| string with the body term alone (0.34%, `--head-matching 0`) and offsets | 0.093 LSB | 0.050 LSB | 0.240 LSB | 0.303 LSB | 0 |
-| offsets alone (`--matching 0 --head-matching 0`) | 0.074 LSB | 0.053 LSB | 0.226 LSB | 0.291 LSB | 0 |
+| string (0.63% a unit) and offsets | 0.120 LSB | 0.049 LSB | 0.276 LSB | 0.333 LSB | 0 |
+| string with the body term alone (0.34%, `--head-matching 0`) and offsets | 0.091 LSB | 0.048 LSB | 0.235 LSB | 0.290 LSB | 0 |
+| offsets alone (`--matching 0 --head-matching 0`) | 0.072 LSB | 0.052 LSB | 0.221 LSB | 0.282 LSB | 0 |
 
-The whole run takes about 14 CPU seconds. The first row is the default of the make target. With the wider unit the string's share of the INL has shrunk to about that of the offsets: with the 1.41 um unit of the first design (1.44% a unit) and offsets of 1.85 mV and 1.32 mV, the make target gave a mean of 0.213 LSB and a worst of 0.533 LSB at commit ee607ca. The model's offset moves only through the blend of the two pairs' values. In the transistors' mismatch samples the offset also drifts along the range (see the note on the composite INL), and the worst of the 30 samples, 0.23 LSB, lies inside the model's distribution. The model's figure is therefore a lower bound on the OTA's share of the INL, not a replacement for the linearity bench.
+The whole run takes about 10 CPU seconds. The first row is the default of the make target. With the wider unit the string's share of the INL has shrunk to about that of the offsets: with the 1.41 um unit of the first design (1.44% a unit) and offsets of 1.85 mV and 1.32 mV, the make target gave a mean of 0.213 LSB and a worst of 0.533 LSB at commit ee607ca. The model's offset moves only through the blend of the two pairs' values. In the transistors' mismatch samples the offset also drifts along the range (see the note on the composite INL), and the worst of the 30 samples, 0.25 LSB, lies inside the model's distribution. The model's figure is therefore a lower bound on the OTA's share of the INL, not a replacement for the linearity bench.

@@ -1,4 +1,4 @@
-jerstat code sweep, 5 Mohm cell then 6 kohm cell
+jerstat code sweep into the 5 Mohm cell
 
 .include spice/jerstat.spice
 
@@ -51,6 +51,9 @@ rtest test_en vss 1k
 * of 11 us is 4.6 time constants of the loop at its slowest (67 kHz at ss_hot),
 * which settles a 1-LSB step to 0.01 LSB. The sign-off bench sets each corner's
 * own hold in place of this one.
+* Only the 5 Mohm cell is swept here. The move into the 6 kohm cell is read on
+* the OTA's fixture, because vdac and inn are gates and the tree carries no DC
+* current, so the core takes no part in it.
 * reltol 1e-4 because the default stops Newton up to 1 mV early, a false DNL of 0.2 LSB.
 * trtol 70 keeps the truncation tolerance, which scales with reltol, at its default.
 * Gear takes 11% fewer Newton iterations than the trapezoidal rule here. The first 16 codes at
@@ -62,46 +65,31 @@ rtest test_en vss 1k
 set num_threads=1
 save v(re) v(vdd)
 let light = vector(256)
-let heavy = vector(256)
 let supplies = vector(256)
 let codes = vector(256)
 let stop = first + 256 * hold
+tran 0.1u $&stop 0 1u uic
 
-foreach cell 5000000 6000
-  alter rcharge = $cell
-  tran 0.1u $&stop 0 0.5u uic
-
-  let k = 0
-  while k < 256
-    let when = first + (k + 1) * hold - 50e-9
-    meas tran level find v(re) at=when
-    if $cell = 6000
-      let heavy[k] = level
-    else
-      meas tran supply find v(vdd) at=when
-      let light[k] = level
-      let supplies[k] = supply
-      let codes[k] = k
-    end
-    let k = k + 1
-  end
+let k = 0
+while k < 256
+  let when = first + (k + 1) * hold - 50e-9
+  meas tran level find v(re) at=when
+  meas tran supply find v(vdd) at=when
+  let light[k] = level
+  let supplies[k] = supply
+  let codes[k] = k
+  let k = k + 1
 end
-
-* load regulation on every code
-let shift = abs(heavy - light) * 1000
-let worst = vecmax(shift)
-echo "shift_max_mv = $&worst"
 
 * one row a code, for the extractor
 setplot new
 let code = codes
 let re = light
-let re_6k = heavy
 let vdd = supplies
 setscale code
 set wr_vecnames
 set wr_singlescale
-wrdata sweep.txt code re vdd re_6k
+wrdata sweep.txt code re vdd
 rusage all
 .endc
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from jerstat import model_fit, sweep
+from jerstat import fixture, model_fit, sweep
 from jerstat.linearity import SweepError
 from jerstat.model_fit import FitError, Parameters
 from jerstat.spice_run import Corner
@@ -20,11 +20,22 @@ def ideal():
     return [VDD * (29 + code) / 313 for code in range(256)]
 
 
-def write_sweep(path, re_light, re_heavy, vdd=VDD, codes=range(256)):
+def write_sweep(path, re_light, vdd=VDD, codes=range(256)):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["code code re vdd"]
+    lines += [f"{code:.10e} {code:.10e} {re_light[code]:.10e} {vdd:.10e}" for code in codes]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_fixture(path, re_light, re_heavy, vdd=VDD, codes=range(256)):
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = ["code code re vdd re_6k"]
     lines += [f"{code:.10e} {code:.10e} {re_light[code]:.10e} {vdd:.10e} {re_heavy[code]:.10e}" for code in codes]
     path.write_text("\n".join(lines) + "\n")
+
+
+def cells(light, heavy=None):
+    return {"re": light, "vdd": [VDD] * 256, "re_6k": light if heavy is None else heavy}
 
 
 def figures(lines):
@@ -95,6 +106,72 @@ def test_deck_without_its_hold_line_fails(tmp_path, monkeypatch):
         model_fit.sweep_deck(8.2e-6)
 
 
+def test_whole_circuit_sweeps_only_the_5_mohm_cell_at_a_1_us_step():
+    text = model_fit.sweep_deck()
+    assert re.findall(r"^tran .*$", text, re.MULTILINE) == ["tran 0.1u $&stop 0 1u uic"]
+    assert "alter rcharge" not in text and "re_6k" not in text
+    assert re.search(r"^rcharge re we 5meg$", text, re.MULTILINE)
+    assert re.search(r"^wrdata sweep\.txt code re vdd$", text, re.MULTILINE)
+
+
+TAP_POINT = re.compile(r"^\+ (\S+) (\S+)$", re.MULTILINE)
+
+
+def tap_points(deck):
+    source = deck[deck.index("vtap tap 0 pwl(\n"):]
+    source = source[:source.index("+ )\n")]
+    return [(float(time), float(volts)) for time, volts in TAP_POINT.findall(source)]
+
+
+@pytest.mark.parametrize("name, vdd, hold", [("tt", 1.8, 8.2e-6), ("ss_hot", 1.62, 11e-6)])
+def test_fixture_tap_steps_through_every_code(tmp_path, name, vdd, hold):
+    place = Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", vdd, 27.0, name)
+    points = tap_points(sweep.fixture_deck(place, hold, model_fit.sweep_deck(hold)))
+    assert len(points) == 2 + 2 * 255
+    assert points[:2] == [(0, 0), (10e-6, pytest.approx(vdd * 29 / 313, rel=1e-9))]
+    for code in range(1, 256):
+        (start, before), (end, after) = points[2 * code], points[2 * code + 1]
+        assert start == pytest.approx(100e-6 + code * hold, rel=1e-9)
+        assert end - start == pytest.approx(2e-9, rel=1e-6)
+        assert before == pytest.approx(vdd * (28 + code) / 313, rel=1e-9)
+        assert after == pytest.approx(vdd * (29 + code) / 313, rel=1e-9)
+
+
+def test_fixture_starts_its_codes_with_the_sweep_deck():
+    text = model_fit.sweep_deck()
+    assert ".param first = 100u\n" in text and sweep.FIRST == 100e-6
+    assert "vvdd vdd 0 pwl(0 0 10u {vdd})\n" in text and sweep.RAMP == 10e-6
+    assert "let when = first + (k + 1) * hold - 50e-9\n" in text and sweep.BEFORE_END == 50e-9
+
+
+def test_fixture_reads_each_code_50_ns_before_its_end_in_both_cells(tmp_path):
+    deck = sweep.fixture_deck(corner(tmp_path), 8.2e-6, model_fit.sweep_deck(8.2e-6))
+    when = re.search(r"^ *let when = (\S+) \+ \(k \+ 1\) \* (\S+) - (\S+)$", deck, re.MULTILINE).groups()
+    assert [float(value) for value in when] == [pytest.approx(100e-6), pytest.approx(8.2e-6), pytest.approx(50e-9)]
+    assert re.findall(r"^ *tran .*$", deck, re.MULTILINE) == [f"  tran 0.1u {100e-6 + 256 * 8.2e-6:.10g} 0 0.5u uic"]
+    assert "foreach cell 5000000 6000\n  alter rcharge = $cell\n" in deck
+    assert re.search(r"^wrdata shift\.txt code re vdd re_6k$", deck, re.MULTILINE)
+
+
+def test_fixture_takes_the_sweep_decks_solver_and_the_fixture_netlist(tmp_path):
+    text = model_fit.sweep_deck(8.2e-6)
+    deck = sweep.fixture_deck(corner(tmp_path), 8.2e-6, text)
+    options = re.findall(r"^\.option .*$", deck, re.MULTILINE)
+    assert options == re.findall(r"^\.option .*$", text, re.MULTILINE) and len(options) == 1
+    assert deck.startswith("jerstat load row")
+    assert fixture.fixture(corner(tmp_path)) in deck
+    assert f"rsource tap vdac {fixture.source_ohms('tt'):.6g}\n" in deck
+    assert "xdut" not in deck and "jerstat.spice" not in deck
+
+
+def test_fixture_without_the_sweep_decks_solver_fails(tmp_path):
+    text = model_fit.sweep_deck(8.2e-6)
+    with pytest.raises(SweepError):
+        sweep.fixture_deck(corner(tmp_path), 8.2e-6, text.replace(".option ", "* option "))
+    with pytest.raises(SweepError):
+        sweep.fixture_deck(corner(tmp_path), 8.2e-6, text + ".option gmin=1e-12\n")
+
+
 # Figures
 
 def test_known_shift_and_model_error():
@@ -105,8 +182,7 @@ def test_known_shift_and_model_error():
     model = list(light)
     model[5] += 0.03e-3
     model[250] -= 0.02e-3
-    found = figures(sweep.report({"re": light, "vdd": [VDD] * 256, "re_6k": heavy},
-                                 {"re": model, "vdd": [VDD] * 256, "re_6k": heavy}, 8.2e-6))
+    found = figures(sweep.report(cells(light), cells(model), cells(light, heavy), 8.2e-6))
     assert float(found["hold_us"]) == 8.2
     assert float(found["dnl_max_lsb"]) < 1e-3 and float(found["transfer_error_max_lsb"]) < 1e-3
     assert (float(found["shift_max_mv"]), found["shift_worst_code"]) == (pytest.approx(0.8, abs=1e-4), "200")
@@ -122,27 +198,31 @@ def test_worst_is_found_in_either_order():
     heavy[200] += 0.5e-3
     model[5] -= 0.02e-3
     model[250] += 0.03e-3
-    found = figures(sweep.report({"re": light, "vdd": [VDD] * 256, "re_6k": heavy},
-                                 {"re": model, "vdd": [VDD] * 256, "re_6k": light}, 11e-6))
+    found = figures(sweep.report(cells(light), cells(model), cells(light, heavy), 11e-6))
     assert found["shift_worst_code"] == "10" and float(found["shift_worst_signed_mv"]) == pytest.approx(-0.8, abs=1e-4)
     assert found["model_error_worst_code"] == "250"
     assert float(found["model_error_worst_signed_mv"]) == pytest.approx(0.03, abs=1e-4)
 
 
-def test_model_error_reads_the_5_mohm_cell():
+def test_model_error_reads_the_whole_circuit_and_shift_the_fixture():
     light = ideal()
     heavy = [level + 2e-3 for level in light]
-    found = figures(sweep.report({"re": light, "vdd": [VDD] * 256, "re_6k": heavy},
-                                 {"re": light, "vdd": [VDD] * 256, "re_6k": light}, 8.2e-6))
-    assert float(found["model_error_max_mv"]) == 0
+    model = [level + 0.1e-3 for level in light]
+    found = figures(sweep.report(cells(light), cells(model, heavy), cells(light, heavy), 8.2e-6))
+    assert float(found["model_error_max_mv"]) == pytest.approx(0.1, abs=1e-4)
     assert float(found["shift_max_mv"]) == pytest.approx(2.0, abs=1e-4)
+
+    fixture_offset = [level - 0.3e-3 for level in light]
+    found = figures(sweep.report(cells(light), cells(light), cells(fixture_offset, light), 8.2e-6))
+    assert float(found["model_error_max_mv"]) == 0
+    assert float(found["shift_worst_signed_mv"]) == pytest.approx(0.3, abs=1e-4)
+    assert float(found["dnl_max_lsb"]) < 1e-3 and float(found["transfer_error_max_lsb"]) < 1e-3
 
 
 def test_raised_code_gives_its_dnl_and_transfer_error():
     light = ideal()
     light[100] += 0.5 * LSB
-    found = figures(sweep.report({"re": light, "vdd": [VDD] * 256, "re_6k": light},
-                                 {"re": light, "vdd": [VDD] * 256, "re_6k": light}, 8.2e-6))
+    found = figures(sweep.report(cells(light), cells(light), cells(ideal()), 8.2e-6))
     assert float(found["dnl_max_lsb"]) == pytest.approx(0.5, abs=1e-3)
     assert float(found["transfer_error_max_lsb"]) == pytest.approx(0.5, abs=1e-3)
     assert found["transfer_error_worst_code"] == "100"
@@ -151,24 +231,25 @@ def test_raised_code_gives_its_dnl_and_transfer_error():
 # Reading runs
 
 def test_sweep_file_is_read(tmp_path):
-    write_sweep(tmp_path / "sweep.txt", ideal(), ideal())
-    cells = sweep.read_cells(tmp_path / "sweep.txt")
-    assert cells["re"][255] == pytest.approx(VDD * 284 / 313) and cells["vdd"] == [VDD] * 256
+    write_sweep(tmp_path / "sweep.txt", ideal())
+    found = sweep.read_sweep(tmp_path / "sweep.txt")
+    assert found["re"][255] == pytest.approx(VDD * 284 / 313) and found["vdd"] == [VDD] * 256
+    assert set(found) == {"re", "vdd"}
 
 
-@pytest.mark.parametrize("damage", ["missing code", "garbled", "no 6 kohm column", "absent"])
+@pytest.mark.parametrize("damage", ["missing code", "garbled", "no vdd column", "absent"])
 def test_missing_or_garbled_sweep_fails(tmp_path, damage):
     path = tmp_path / "sweep.txt"
-    write_sweep(path, ideal(), ideal(), codes=range(255) if damage == "missing code" else range(256))
+    write_sweep(path, ideal(), codes=range(255) if damage == "missing code" else range(256))
     text = path.read_text()
     if damage == "garbled":
         path.write_text(text.replace("e-01", "e-O1", 1))
-    elif damage == "no 6 kohm column":
-        path.write_text(text.replace("re_6k", "re_heavy"))
+    elif damage == "no vdd column":
+        path.write_text(text.replace(" vdd", " supply"))
     elif damage == "absent":
         path.unlink()
     with pytest.raises(SweepError):
-        sweep.read_cells(path)
+        sweep.read_sweep(path)
 
 
 # The command
@@ -180,7 +261,7 @@ def environment(monkeypatch, tmp_path, corner_name="tt"):
         monkeypatch.setenv(name, str(value))
 
 
-def fake_runs(monkeypatch, transistor_rows=range(256)):
+def fake_runs(monkeypatch, transistor_rows=range(256), fixture_rows=range(256)):
     """The block fit, the model and the transistor run replaced by known sweeps."""
     held = {}
 
@@ -188,13 +269,19 @@ def fake_runs(monkeypatch, transistor_rows=range(256)):
         held["model"] = hold
         model = ideal()
         model[7] += 0.04e-3
-        write_sweep(folder / "model" / "sweep.txt", model, model)
+        write_sweep(folder / "model" / "sweep.txt", model)
 
     def run_deck(folder, name, text, kit=True):
+        if name == "fixture":
+            held["fixture"] = re.search(r"^ *let when = \S+ \+ \(k \+ 1\) \* (\S+) -", text, re.MULTILINE).group(1)
+            heavy = ideal()
+            heavy[30] += 0.1e-3
+            write_fixture(folder / name / "shift.txt", ideal(), heavy, codes=fixture_rows)
+            return "", 2.0
         held["transistors"] = re.search(r"^\.param hold = (\S+)$", text, re.MULTILINE).group(1)
-        heavy = ideal()
-        heavy[30] += 0.1e-3
-        write_sweep(folder / name / "sweep.txt", ideal(), heavy, codes=transistor_rows)
+        light = ideal()
+        light[30] -= 0.05e-3
+        write_sweep(folder / name / "sweep.txt", light, codes=transistor_rows)
         return "", 1.0
 
     monkeypatch.setattr(sweep, "run_blocks", lambda corner, folder, cpu: parameters())
@@ -210,12 +297,14 @@ def test_command_prints_its_figures_and_time(tmp_path, monkeypatch, capsys):
     assert sweep.main([]) == 0
     out, err = capsys.readouterr()
     found = figures(out.splitlines())
-    assert held == {"model": pytest.approx(11e-6), "transistors": "11u"}
-    assert float(found["model_error_max_mv"]) == pytest.approx(0.04, abs=1e-4)
-    assert found["model_error_worst_code"] == "7"
+    assert held == {"model": pytest.approx(11e-6), "fixture": "1.1e-05", "transistors": "11u"}
+    assert float(found["model_error_max_mv"]) == pytest.approx(0.05, abs=1e-4)
+    assert found["model_error_worst_code"] == "30"
     assert float(found["shift_max_mv"]) == pytest.approx(0.1, abs=1e-4)
+    assert found["shift_worst_code"] == "30"
     assert float(found["n_total"]) == 313
-    assert (tmp_path / "sweep.txt").is_file()
+    assert (tmp_path / "sweep.txt").is_file() and (tmp_path / "shift.txt").is_file()
+    assert re.search(r"^sweep: fixture run 2\.00 s by rusage$", err, re.MULTILINE)
     assert re.search(r"^sweep: [0-9.]+ CPU seconds$", err, re.MULTILINE)
 
 
@@ -224,6 +313,14 @@ def test_command_fails_on_a_short_transistor_sweep(tmp_path, monkeypatch, capsys
     fake_runs(monkeypatch, transistor_rows=range(128))
     assert sweep.main([]) != 0
     assert "=" not in capsys.readouterr().out
+
+
+def test_command_fails_on_a_short_fixture_run(tmp_path, monkeypatch, capsys):
+    environment(monkeypatch, tmp_path)
+    held = fake_runs(monkeypatch, fixture_rows=[code for code in range(256) if code != 200])
+    assert sweep.main([]) != 0
+    assert "=" not in capsys.readouterr().out
+    assert "transistors" not in held
 
 
 def fake_ngspice(folder, body):

@@ -59,6 +59,9 @@ rtest test_en vss 1k
 * Gear takes 11% fewer Newton iterations than the trapezoidal rule here. The first 16 codes at
 * tt read within 2 uV of it, but at the major carry to code 128, whose charge kick is still
 * settling at the end of the hold, the two differ by about 60 uV (0.01 LSB).
+* The maximum step stays at 0.5 us. At 1 us Gear misses the loop's ringing after each code
+* edge, and RE read up to 56 uV (0.010 LSB) low at tt, against 0.005 LSB allowed for a
+* setting that saves time.
 .option klu reltol=1e-4 trtol=70 method=gear
 
 .control
@@ -68,7 +71,7 @@ let light = vector(256)
 let supplies = vector(256)
 let codes = vector(256)
 let stop = first + 256 * hold
-tran 0.1u $&stop 0 1u uic
+tran 0.1u $&stop 0 0.5u uic
 
 let k = 0
 while k < 256

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "spice" / "jerstat.spice"
 TOP_INCLUDE = re.compile(r"^\.include spice/jerstat\.spice$", re.MULTILINE)
 OPTION_LINE = re.compile(r"^\.option .+$", re.MULTILINE)
+TRAN_LINE = re.compile(r"^tran 0\.1u \$&stop 0 (\S+) uic$", re.MULTILINE)
 
 # lowest unity-gain frequency of the loop into the cell, from the stability bench at each CI corner
 UNITY_GAIN_HZ = {"tt": 90e3, "ss_cold": 88e3, "ss_hot": 67e3, "ff_hot": 92e3}
@@ -30,10 +31,6 @@ FIRST = 100e-6
 RAMP = 10e-6
 EDGE = 2e-9
 BEFORE_END = 50e-9
-
-# The fixture keeps the 0.5 us maximum step. At 1 us, Gear misses its loop's ringing after a
-# 1-LSB step by about 55 uV at the end of the hold (tt), while the loop has in fact settled.
-FIXTURE_MAX_STEP = "0.5u"
 
 
 def hold_for(corner):
@@ -51,11 +48,12 @@ def transistor_deck(text, corner):
 
 
 def solver(text):
-    """The sweep deck's .option line."""
+    """The sweep deck's .option line and the maximum step of its transient."""
     options = OPTION_LINE.findall(text)
-    if len(options) != 1:
-        raise SweepError(f"sweep deck: {len(options)} .option lines, expected one")
-    return options[0]
+    steps = TRAN_LINE.findall(text)
+    if len(options) != 1 or len(steps) != 1:
+        raise SweepError(f"sweep deck: {len(options)} .option and {len(steps)} tran lines, expected one of each")
+    return options[0], steps[0]
 
 
 def tap_source(vdd, hold):
@@ -119,11 +117,11 @@ rusage all
 
 def fixture_deck(corner, hold, sweep_text):
     """The OTA on its fixture stepped through every code into both cells, with the sweep deck's solver."""
-    options = solver(sweep_text)
+    options, max_step = solver(sweep_text)
     return (f"jerstat load row, the OTA on its fixture, 5 Mohm cell then 6 kohm cell\n\n{fixture(corner)}\n"
             f"* tap: code 0 from power-up, code k from first + k hold\n{tap_source(corner.vdd, hold)}\n\n"
             f"{options}\n\n"
-            + FIXTURE_CONTROL.format(stop=FIRST + CODES * hold, max_step=FIXTURE_MAX_STEP, first=FIRST, hold=hold,
+            + FIXTURE_CONTROL.format(stop=FIRST + CODES * hold, max_step=max_step, first=FIRST, hold=hold,
                                      before_end=BEFORE_END))
 
 

@@ -106,9 +106,9 @@ def test_deck_without_its_hold_line_fails(tmp_path, monkeypatch):
         model_fit.sweep_deck(8.2e-6)
 
 
-def test_whole_circuit_sweeps_only_the_5_mohm_cell_at_a_1_us_step():
+def test_whole_circuit_sweeps_only_the_5_mohm_cell():
     text = model_fit.sweep_deck()
-    assert re.findall(r"^tran .*$", text, re.MULTILINE) == ["tran 0.1u $&stop 0 1u uic"]
+    assert re.findall(r"^tran .*$", text, re.MULTILINE) == ["tran 0.1u $&stop 0 0.5u uic"]
     assert "alter rcharge" not in text and "re_6k" not in text
     assert re.search(r"^rcharge re we 5meg$", text, re.MULTILINE)
     assert re.search(r"^wrdata sweep\.txt code re vdd$", text, re.MULTILINE)
@@ -158,6 +158,8 @@ def test_fixture_takes_the_sweep_decks_solver_and_the_fixture_netlist(tmp_path):
     deck = sweep.fixture_deck(corner(tmp_path), 8.2e-6, text)
     options = re.findall(r"^\.option .*$", deck, re.MULTILINE)
     assert options == re.findall(r"^\.option .*$", text, re.MULTILINE) and len(options) == 1
+    finer = sweep.fixture_deck(corner(tmp_path), 8.2e-6, text.replace(" 0 0.5u uic", " 0 0.25u uic"))
+    assert re.search(r"^  tran 0\.1u \S+ 0 0\.25u uic$", finer, re.MULTILINE)
     assert deck.startswith("jerstat load row")
     assert fixture.fixture(corner(tmp_path)) in deck
     assert f"rsource tap vdac {fixture.source_ohms('tt'):.6g}\n" in deck
@@ -170,6 +172,8 @@ def test_fixture_without_the_sweep_decks_solver_fails(tmp_path):
         sweep.fixture_deck(corner(tmp_path), 8.2e-6, text.replace(".option ", "* option "))
     with pytest.raises(SweepError):
         sweep.fixture_deck(corner(tmp_path), 8.2e-6, text + ".option gmin=1e-12\n")
+    with pytest.raises(SweepError):
+        sweep.fixture_deck(corner(tmp_path), 8.2e-6, text.replace("tran 0.1u $&stop 0 0.5u uic", "tran 0.1u $&stop"))
 
 
 # Figures

@@ -60,8 +60,8 @@ rtest test_en vss 1k
 * tt read within 2 uV of it, but at the major carry to code 128, whose charge kick is still
 * settling at the end of the hold, the two differ by about 60 uV (0.01 LSB).
 * The maximum step stays at 0.5 us. At 1 us Gear misses the loop's ringing after each code
-* edge, and RE read up to 56 uV (0.010 LSB) low at tt, against 0.005 LSB allowed for a
-* setting that saves time.
+* edge, and RE read up to 56 uV (0.010 LSB) off at tt and 33 uV (0.006 LSB) at ss_hot,
+* against 0.005 LSB allowed for a setting that saves time.
 .option klu reltol=1e-4 trtol=70 method=gear
 
 .control

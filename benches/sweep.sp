@@ -76,6 +76,8 @@ tran 0.1u $&stop 0 0.5u uic
 let k = 0
 while k < 256
   let when = first + (k + 1) * hold - 50e-9
+  unlet level
+  unlet supply
   meas tran level find v(re) at=when
   meas tran supply find v(vdd) at=when
   let light[k] = level

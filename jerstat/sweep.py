@@ -85,6 +85,8 @@ foreach cell 5000000 6000
   let k = 0
   while k < 256
     let when = {first:.10g} + (k + 1) * {hold:.10g} - {before_end:.10g}
+    unlet level
+    unlet supply
     meas tran level find v(re) at=when
     if $cell = 6000
       let heavy[k] = level

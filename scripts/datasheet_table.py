@@ -16,6 +16,8 @@ END = "<!-- end of generated rows -->"
 # where each figure comes from, by figure or else by bench
 SOURCES = {
     "sweep.model_error_max_mv": "model against transistors",
+    "sweep.shift_max_mv": "OTA extracted on its fixture, bias and test mux schematics",
+    "linearity": "core extracted with the code buffer, and the OTA extracted on its fixture, in two decks",
     "model_fit": "model",
     "seq": "RTL in Icarus",
     "flow": "routed netlist in OpenROAD",

@@ -163,30 +163,37 @@ def interpolate(xs, ys, x):
     return ys[-1]
 
 
-# Transfer, both cells
+# Transfer into the 5 Mohm cell, with the load row from the OTA on its fixture
 
 @dataclass
 class Transfer:
     run: Run
     codes: list
-    light: list
-    heavy: list
+    re: list
     vdd: list
+    shift_mv: list
 
     def error_lsb(self, volts):
         return [(volts[k] - self.vdd[k] * (UNITS_BELOW + k) / UNITS_TOTAL) / (self.vdd[k] / UNITS_TOTAL)
                 for k in self.codes]
 
 
-def read_transfer(out):
-    run = find_run(out, "sweep")
-    columns = read_columns(run.folder / "sweep.txt", ("code", "re", "vdd", "re_6k"))
-    codes = [round(code) for code in columns["code"]]
-    if codes != list(range(CODES)):
-        raise DatasheetError(f"{run.folder / 'sweep.txt'}: codes are not 0 to {CODES - 1} once each")
+def read_codes(path, names):
+    columns = read_columns(path, ("code",) + names)
+    if [round(code) for code in columns["code"]] != list(range(CODES)):
+        raise DatasheetError(f"{path}: codes are not 0 to {CODES - 1} once each")
     if min(columns["vdd"]) <= 0:
-        raise DatasheetError(f"{run.folder / 'sweep.txt'}: supply not positive")
-    return Transfer(run, codes, columns["re"], columns["re_6k"], columns["vdd"])
+        raise DatasheetError(f"{path}: supply not positive")
+    return columns
+
+
+def read_transfer(out):
+    """The whole circuit's sweep.txt, and the fixture's shift.txt for the load row."""
+    run = find_run(out, "sweep")
+    sweep = read_codes(run.folder / "sweep.txt", ("re", "vdd"))
+    fixture = read_codes(run.folder / "shift.txt", ("re", "vdd", "re_6k"))
+    shift = [(heavy - light) * 1000 for light, heavy in zip(fixture["re"], fixture["re_6k"])]
+    return Transfer(run, list(range(CODES)), sweep["re"], sweep["vdd"], shift)
 
 
 def worst(values):
@@ -195,30 +202,28 @@ def worst(values):
 
 
 def draw_transfer(transfer, picture):
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE_INCHES, sharex=True)
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=SIZE_INCHES, sharex=True)
     ideal = [transfer.vdd[k] * (UNITS_BELOW + k) / UNITS_TOTAL for k in transfer.codes]
     upper.plot(transfer.codes, ideal, color="0.6", lw=3, label="VDD (29 + k)/313")
-    upper.plot(transfer.codes, transfer.light, lw=0.9, label="5 Mohm")
-    upper.plot(transfer.codes, transfer.heavy, lw=0.9, ls="--", label="6 kohm")
+    upper.plot(transfer.codes, transfer.re, lw=0.9, label="RE, 5 Mohm cell")
     upper.set_ylabel("RE (V)")
     upper.legend(fontsize=8, loc="upper left")
-    lower.plot(transfer.codes, transfer.error_lsb(transfer.light), lw=0.9, label="5 Mohm")
-    lower.plot(transfer.codes, transfer.error_lsb(transfer.heavy), lw=0.9, ls="--", label="6 kohm")
-    lower.set_ylabel("error (LSB)")
+    middle.plot(transfer.codes, transfer.error_lsb(transfer.re), lw=0.9)
+    middle.set_ylabel("error (LSB)")
+    lower.plot(transfer.codes, transfer.shift_mv, lw=0.9, color="C1")
+    lower.set_ylabel("6 kohm - 5 Mohm\n(mV, fixture)", fontsize=8)
     lower.set_xlabel("code")
-    lower.legend(fontsize=8)
     upper.set_title(f"RE against code, {transfer.run.conditions}", fontsize=9)
-    save(figure, [upper, lower], picture)
+    save(figure, [upper, middle, lower], picture)
 
 
 def summarise_transfer(transfer):
-    lines = []
-    for name, volts in (("5 Mohm", transfer.light), ("6 kohm", transfer.heavy)):
-        code, error = worst(transfer.error_lsb(volts))
-        lines.append(f"RE from {volts[0]:.4f} V at code 0 to {volts[-1]:.4f} V at code 255 into the {name} cell, "
-                     f"worst error against VDD (29 + k)/313 {error:+.4f} LSB at code {code}")
-    shift = max(abs(heavy - light) for light, heavy in zip(transfer.light, transfer.heavy)) * 1000
-    lines.append(f"largest RE move from the 5 Mohm to the 6 kohm cell {shift:.3f} mV")
+    code, error = worst(transfer.error_lsb(transfer.re))
+    lines = [f"RE from {transfer.re[0]:.4f} V at code 0 to {transfer.re[-1]:.4f} V at code 255 into the 5 Mohm cell, "
+             f"worst error against VDD (29 + k)/313 {error:+.4f} LSB at code {code}"]
+    code, shift = worst(transfer.shift_mv)
+    lines.append(f"largest RE move from the 5 Mohm to the 6 kohm cell {shift:+.4f} mV at code {code}, "
+                 f"the OTA on its fixture")
     for name, label in (("dnl_max_lsb", "DNL at most"), ("inl_max_lsb", "endpoint-fit INL at most"),
                         ("string_current_ua", "string current")):
         if name in transfer.run.figures:
@@ -591,7 +596,8 @@ def main(argv=None):
     if transfer:
         picture = doc / f"transfer_{transfer.run.corner}.png"
         draw_transfer(transfer, picture)
-        sections.append(section("Transfer into both cells", picture, [transfer.run], summarise_transfer(transfer)))
+        sections.append(section("Transfer, and the load row on the OTA's fixture", picture, [transfer.run],
+                                summarise_transfer(transfer)))
     if step:
         picture = doc / f"step_{step.run.corner}.png"
         draw_step(step, picture)

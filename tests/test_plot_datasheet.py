@@ -40,10 +40,10 @@ def png_size(path):
     return int.from_bytes(header[16:20], "big"), int.from_bytes(header[20:24], "big")
 
 
-def test_transfer_errors_in_both_cells():
+def test_transfer_error_and_the_fixtures_shift():
     transfer = plot_datasheet.read_transfer(CASES / "sweep")
-    assert plot_datasheet.worst(transfer.error_lsb(transfer.light)) == (100, pytest.approx(0.25, abs=1e-6))
-    assert plot_datasheet.worst(transfer.error_lsb(transfer.heavy)) == (200, pytest.approx(-0.5, abs=1e-6))
+    assert plot_datasheet.worst(transfer.error_lsb(transfer.re)) == (100, pytest.approx(0.25, abs=1e-6))
+    assert plot_datasheet.worst(transfer.shift_mv) == (200, pytest.approx(-0.5 * 1800 / 313, abs=1e-6))
     assert transfer.run.conditions == "tt, 1.8 V, 27 C"
     assert transfer.run.figure("dnl_max_lsb") == 0.25
 
@@ -95,6 +95,7 @@ def test_every_plot_and_the_summary(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert f"step_ss_hot.png from {CASES / 'step' / 'spec' / 'step' / 'ss_hot'}" in printed
     text = summary.read_text()
+    assert "largest RE move from the 5 Mohm to the 6 kohm cell -2.8754 mV at code 200" in text
     assert "worst 16-LSB step 6.93 us" in text and "code 255 to 239 into the 6 kohm cell" in text
     assert "smallest phase margin 65.5 deg at code 128 into the 5 Mohm cell" in text
     assert "signoff sim plots/plots.toml electrode --corner tt --samples 0" in text
@@ -104,6 +105,7 @@ def test_every_plot_and_the_summary(tmp_path, capsys):
 
 @pytest.mark.parametrize("option, case", [
     ("--sweep", "sweep_unfinished"),
+    ("--sweep", "sweep_no_shift"),
     ("--step", "step_missing"),
     ("--step", "step_garbled"),
     ("--step", "step_disagrees"),

@@ -57,15 +57,21 @@ def ideal(code, vdd=VDD):
 
 
 def sweep():
-    # 5 Mohm cell 0.25 LSB high at code 100, 6 kohm cell 0.5 LSB low at code 200
+    # 5 Mohm cell 0.25 LSB high at code 100, and the fixture's 6 kohm cell 0.5 LSB low at code 200
     lsb = VDD / 313
-    rows = []
+    whole, fixture = [], []
     for code in range(256):
         light = ideal(code) + (0.25 * lsb if code == 100 else 0)
         heavy = ideal(code) - (0.5 * lsb if code == 200 else 0)
-        rows.append((code, code, light, VDD, heavy))
+        whole.append((code, code, light, VDD))
+        fixture.append((code, code, ideal(code), VDD, heavy))
     folder = command_folder("sweep", "sweep", "tt", {"dnl_max_lsb": 0.25, "inl_max_lsb": 0.25}, VDD, 27)
-    table(folder / "sweep.txt", ["code", "code", "re", "vdd", "re_6k"], rows)
+    table(folder / "sweep.txt", ["code", "code", "re", "vdd"], whole)
+    table(folder / "shift.txt", ["code", "code", "re", "vdd", "re_6k"], fixture)
+
+    # a run without the fixture's file
+    shutil.copytree(HERE / "sweep", HERE / "sweep_no_shift", dirs_exist_ok=True)
+    (HERE / "sweep_no_shift" / "spec" / "sweep" / "tt" / "shift.txt").unlink()
 
     # a command that stopped before printing its time
     shutil.copytree(HERE / "sweep", HERE / "sweep_unfinished", dirs_exist_ok=True)

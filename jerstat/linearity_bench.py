@@ -7,14 +7,13 @@ and the OTA's mismatch are independent in silicon too, so each sample is still o
 
 import argparse
 import os
-import resource
 import shutil
 import sys
 
 from jerstat import composite
 from jerstat.fixture import fixture
 from jerstat.linearity import CODES, SweepError
-from jerstat.spice_run import Corner, RunError, run_deck
+from jerstat.spice_run import Corner, RunError, print_cpu, run_deck
 
 LOOP_CODES = sorted(composite.GRID + composite.CHECKS)
 
@@ -223,10 +222,7 @@ def main(argv=None):
 
     for name, value in lines:
         print(f"{name} = {value}")
-    for name, seconds in cpu.items():
-        print(f"linearity: {name} run {seconds:.2f} s by rusage", file=sys.stderr)
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"linearity: {sum(use.ru_utime + use.ru_stime for use in usage):.1f} CPU seconds", file=sys.stderr)
+    print_cpu("linearity", cpu)
     return 0
 
 

@@ -3,13 +3,12 @@
 import argparse
 import math
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-from jerstat.spice_run import Corner, RunError, read_columns, read_figures, run_deck
+from jerstat.spice_run import Corner, RunError, print_cpu, read_columns, read_figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "jerstat.va"
@@ -524,10 +523,7 @@ def main(argv=None):
         return 1
 
     print("\n".join(lines))
-    for name, seconds in cpu.items():
-        print(f"model_fit: {name} run {seconds:.2f} s by rusage", file=sys.stderr)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"model_fit: {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", file=sys.stderr)
+    print_cpu("model_fit", cpu)
     return 0
 
 

@@ -3,7 +3,9 @@
 import math
 import os
 import re
+import resource
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -128,3 +130,11 @@ def run_deck(folder, name, text, kit=True):
     if not times:
         raise RunError(f"{log}: no rusage line, so the run did not finish")
     return text, float(times[-1])
+
+
+def print_cpu(bench, runs):
+    """Each deck's rusage time, then the CPU time of the bench and its children, on stderr."""
+    for name, seconds in runs.items():
+        print(f"{bench}: {name} run {seconds:.2f} s by rusage", file=sys.stderr)
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"{bench}: {sum(use.ru_utime + use.ru_stime for use in usage):.1f} CPU seconds", file=sys.stderr)

@@ -4,7 +4,6 @@ from the OTA on its fixture."""
 import argparse
 import math
 import re
-import resource
 import shutil
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ from jerstat.fixture import fixture, tap_volts
 from jerstat.linearity import CODES, Linearity, SweepError, analyse, read_code_table
 from jerstat.model_fit import (FitError, compile_model, parameter_lines, replace_once, run_blocks, run_model,
                                sweep_deck)
-from jerstat.spice_run import Corner, RunError, run_deck
+from jerstat.spice_run import Corner, RunError, print_cpu, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "spice" / "jerstat.spice"
@@ -201,10 +200,7 @@ def main(argv=None):
         return 1
 
     print("\n".join(lines))
-    for name, seconds in cpu.items():
-        print(f"sweep: {name} run {seconds:.2f} s by rusage", file=sys.stderr)
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"sweep: {sum(use.ru_utime + use.ru_stime for use in usage):.1f} CPU seconds", file=sys.stderr)
+    print_cpu("sweep", cpu)
     return 0
 
 

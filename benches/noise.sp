@@ -41,26 +41,26 @@ rpin6 drive6 code6 1k
 rpin7 drive7 code7 1k
 rtest test_en vss 1k
 
-* KLU breaks .noise
-.option sparse
+* KLU breaks .noise. The noise analysis keeps its operating point for the regulation check.
+.option sparse keepopinfo
 
 .control
 set num_threads=1
 
 * The operating point comes from the DC solver. Its stepping once settled on an
-* unstable state of the class-AB loop with both output devices on, so the same
-* operating point, from the same start, is checked first. ngspice's transient
-* operating point hung at the cold corners (see the note on transient operating
-* points).
+* unstable state of the class-AB loop with both output devices on, so the noise
+* analysis's own operating point is checked before its figure is printed.
+* ngspice's transient operating point hung at the cold corners (see the note on
+* transient operating points). The check's vector is made before the analysis, in the
+* constant plot: one made in the operating point's plot is not seen from the noise plot,
+* where the test would then pass silently.
 let regulation_mv = 0
 alter vcode dc = 128
-op
-let regulation_mv = abs(v(re) - v(xdut.vdac)) * 1000
-
-reset
-alter vcode dc = 128
 noise v(re) vwe lin 1 1k 1k 1
-setplot noise1
+set noise_plot = $curplot
+setplot previous
+let regulation_mv = abs(v(re) - v(xdut.vdac)) * 1000
+setplot $noise_plot
 let density = onoise_spectrum * 1e9
 
 * no noise figure from an operating point that is not the regulated one

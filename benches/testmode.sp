@@ -90,9 +90,6 @@ sbench7 bench_drive7 code7 mode 0 from_bench
 vtest_en_pin test_drive 0 pwl(0 0 30u 0 30.002u {vdd} 380u {vdd} 380.002u 0)
 rtest_en test_drive test_en 1k
 
-
-* The default solver, not KLU. With the extracted core KLU took three times the Newton
-* iterations here and read tp up to 1.5 mV off RE at four of the 16 codes at tt.
 * KLU, because the extracted core makes the matrix too large for the default solver. This
 * run takes no operating point, and every pin is driven at supply levels by a source or a
 * bridge of its own: behavioural sources that read a node made KLU take three times the
@@ -101,6 +98,11 @@ rtest_en test_drive test_en 1k
 .control
 set num_threads=1
 save v(tp) v(re) v(vdd)
+
+* Any A device makes XSPICE cut trtol to 1 for the whole circuit. Here that took 1.6 to 1.7
+* times the Newton iterations of the default 7 for the same readings (within 2 uV), so the
+* default is kept.
+set xtrtol=7
 
 * The vvp is built here so that the bench always runs the RTL in the tree. The
 * d_cosim instance loads it only when the analysis starts.

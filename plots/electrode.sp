@@ -5,9 +5,10 @@ jerstat loop phase margin at code 128 against the double-layer capacitance, two 
 
 xdut vdd vss code0 code1 code2 code3 code4 code5 code6 code7 test_en ibias ce re tp fb inn jerstat_probed
 
-* Tian probe: series source from fb to inn, current injected into inn
-vprobe inn fb dc 0 ac 1
-iprobe 0 inn dc 0 ac 0
+* Tian probe as two ports of one S-parameter analysis, as in the stability bench
+vprobe inn fb dc 0 portnum 1
+vinject inn block dc 0 portnum 2
+cblock block 0 1
 
 * supply and bias
 vvdd vdd 0 {vdd}
@@ -47,7 +48,6 @@ rpin7 drive7 code7 1k
 vtest test_level 0 0
 rtest test_level test_en 1k
 
-* keep each analysis's operating point for the regulation check
 * keep each analysis's operating point for the regulation check.
 * KLU, as in the stability bench, with every pin on a plain source.
 .option keepopinfo klu
@@ -62,43 +62,39 @@ let regulated = 1
 foreach solution 54 1000
   foreach cdl 100 167 278 432 464 774 1292 2154 3594 5995 10000
     let regulated = 1
-    foreach injection 1 0
-      * Every analysis starts from a reset and takes its operating point from the
-      * DC solver, as in the stability bench, and the one kept with the voltage
-      * injection must be the regulated state.
-      reset
-      alter rsolution = $solution
-      let capacitance = $cdl * 1e-12
-      alter cdouble = $&capacitance
 
-      if $injection = 1
-        alter @vprobe[acmag] = 1
-        alter @iprobe[acmag] = 0
-        ac dec 20 10 100meg
-        let tv = -v(fb) / v(inn)
-        set voltage_plot = $curplot
-        setplot previous
-        let regulation_mv = abs(v(inn) - v(xdut.vdac)) * 1000
-        if regulation_mv > 10
-          let regulated = 0
-          echo "unregulated operating point, solution $solution ohm, cdl $cdl pF: $&regulation_mv mV"
-        end
-        setplot $voltage_plot
-      else
-        alter @vprobe[acmag] = 0
-        alter @iprobe[acmag] = 1
-        ac dec 20 10 100meg
-        let ti = i(vprobe) / (1 - i(vprobe))
-      end
+    * Every case starts from a reset and takes its operating point from the DC
+    * solver, as in the stability bench, and the one kept with the analysis must
+    * be the regulated state.
+    reset
+    alter rsolution = $solution
+    let capacitance = $cdl * 1e-12
+    alter cdouble = $&capacitance
+
+    sp dec 20 10 100meg
+    set loop_plot = $curplot
+    setplot previous
+    let regulation_mv = abs(v(inn) - v(xdut.vdac)) * 1000
+    if regulation_mv > 10
+      let regulated = 0
+      echo "unregulated operating point, solution $solution ohm, cdl $cdl pF: $&regulation_mv mV"
     end
+    setplot $loop_plot
 
-    let tv = {$voltage_plot}.tv
+    * voltage injection (port 1 driven, port 2 open) and current injection (port 1
+    * shorted, port 2 driven) from the impedance matrix
+    let tv = (z_1_1 - z_2_1) / z_2_1
+    let ti = z_1_2 / (z_1_1 - z_1_2)
     let loop = (tv * ti - 1) / (tv + ti + 2)
     let loop_mag = mag(loop)
     let loop_phase = 180 / pi * cph(loop)
     wrdata loop_rs$solution[0]_cdl$cdl[0].txt loop_mag loop_phase
-    meas ac fu when loop_mag=1 fall=1
-    meas ac phase_fu find loop_phase at=fu
+
+    * meas crashes on the complex frequency scale of an sp plot, so a real copy is the scale
+    let hertz = real(frequency)
+    setscale hertz
+    meas sp fu when loop_mag=1 fall=1
+    meas sp phase_fu find loop_phase at=fu
     let pm = 180 + phase_fu
     let fu_khz = fu / 1000
     if regulated = 1

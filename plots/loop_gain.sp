@@ -5,9 +5,10 @@ jerstat loop gain at codes 0, 128 and 255 into both cells and the dummy electrod
 
 xdut vdd vss code0 code1 code2 code3 code4 code5 code6 code7 test_en ibias ce re tp fb inn jerstat_probed
 
-* Tian probe: series source from fb to inn, current injected into inn
-vprobe inn fb dc 0 ac 1
-iprobe 0 inn dc 0 ac 0
+* Tian probe as two ports of one S-parameter analysis, as in the stability bench
+vprobe inn fb dc 0 portnum 1
+vinject inn block dc 0 portnum 2
+cblock block 0 1
 
 * supply and bias
 vvdd vdd 0 {vdd}
@@ -66,58 +67,49 @@ let fu_worst = 1e12
 * cells: 1 is 5 Mohm, 2 is 6 kohm, 3 is the dummy electrode with both pads open
 foreach cell 1 2 3
   foreach code 0 128 255
-    foreach injection 1 0
-      * Each analysis takes its operating point from the DC solver, which then
-      * starts from the same reset state every time. Its stepping once settled on
-      * an unstable state of the class-AB loop with both output devices on, so the
-      * operating point kept with the voltage injection is checked below. ngspice's
-      * transient operating point hung at the cold corners (see the note on
-      * transient operating points).
-      reset
-      let bit = 0
-      while bit < 8
-        let level = supply_level * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
-        alter vbit$&bit dc = $&level
-        let bit = bit + 1
-      end
-      if $cell = 3
-        alter vtest dc = $&supply_level
-        alter rsolution = 1e12
-        alter rpad = 1e12
-      end
-      if $cell = 2
-        alter rcharge = 6k
-      end
-
-      * voltage injection, then current injection
-      if $injection = 1
-        alter @vprobe[acmag] = 1
-        alter @iprobe[acmag] = 0
-        ac dec 20 10 100meg
-        let tv = -v(fb) / v(inn)
-        set voltage_plot = $curplot
-        setplot previous
-        let regulation_mv = abs(v(inn) - v(xdut.vdac)) * 1000
-        if regulation_mv > 10
-          let unregulated = unregulated + 1
-          echo "unregulated operating point, cell $cell code $code: $&regulation_mv mV"
-        end
-        setplot $voltage_plot
-      else
-        alter @vprobe[acmag] = 0
-        alter @iprobe[acmag] = 1
-        ac dec 20 10 100meg
-        let ti = i(vprobe) / (1 - i(vprobe))
-      end
+    * Every case starts from a reset and takes its operating point from the DC
+    * solver, as in the stability bench, and the one kept with the analysis must
+    * be the regulated state.
+    reset
+    let bit = 0
+    while bit < 8
+      let level = supply_level * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
+      alter vbit$&bit dc = $&level
+      let bit = bit + 1
+    end
+    if $cell = 3
+      alter vtest dc = $&supply_level
+      alter rsolution = 1e12
+      alter rpad = 1e12
+    end
+    if $cell = 2
+      alter rcharge = 6k
     end
 
-    let tv = {$voltage_plot}.tv
+    sp dec 20 10 100meg
+    set loop_plot = $curplot
+    setplot previous
+    let regulation_mv = abs(v(inn) - v(xdut.vdac)) * 1000
+    if regulation_mv > 10
+      let unregulated = unregulated + 1
+      echo "unregulated operating point, cell $cell code $code: $&regulation_mv mV"
+    end
+    setplot $loop_plot
+
+    * voltage injection (port 1 driven, port 2 open) and current injection (port 1
+    * shorted, port 2 driven) from the impedance matrix
+    let tv = (z_1_1 - z_2_1) / z_2_1
+    let ti = z_1_2 / (z_1_1 - z_1_2)
     let loop = (tv * ti - 1) / (tv + ti + 2)
     let loop_mag = mag(loop)
     let loop_phase = 180 / pi * cph(loop)
     wrdata loop_cell$cell[0]_code$code[0].txt loop_mag loop_phase
-    meas ac fu when loop_mag=1 fall=1
-    meas ac phase_fu find loop_phase at=fu
+
+    * meas crashes on the complex frequency scale of an sp plot, so a real copy is the scale
+    let hertz = real(frequency)
+    setscale hertz
+    meas sp fu when loop_mag=1 fall=1
+    meas sp phase_fu find loop_phase at=fu
     let pm = 180 + phase_fu
     let fu_khz = fu / 1000
     echo "pm_deg_cell$cell[0]_code$code = $&pm"

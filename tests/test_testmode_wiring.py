@@ -35,3 +35,10 @@ def test_each_slot_holds_its_code():
         when = 400 + 20 * slot + 10
         read = sum(level_at(pins[bit], when) << bit for bit in range(8))
         assert read == code, f"slot {slot}"
+
+
+def test_truncation_tolerance_is_the_default():
+    lines = joined_lines(DECK)
+    control = lines.index(".control")
+    analysis = next(number for number, line in enumerate(lines) if line.startswith("tran "))
+    assert "set xtrtol=7" in lines[control:analysis]

@@ -57,6 +57,11 @@ rtest test_en vss 1k
 
 .control
 set num_threads=1
+
+* The circuit is rebuilt once before the first analysis, which then runs faster with
+* the same results (see the note on a reset before the first analysis).
+reset
+
 save v(vdac) v(vdd) i(vcore)
 let levels = vector(256)
 let supplies = vector(256)

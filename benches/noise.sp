@@ -47,6 +47,10 @@ rtest test_en vss 1k
 .control
 set num_threads=1
 
+* The circuit is rebuilt once before the first analysis, which then runs faster with
+* the same results (see the note on a reset before the first analysis).
+reset
+
 * The operating point comes from the DC solver. Its stepping once settled on an
 * unstable state of the class-AB loop with both output devices on, so the noise
 * analysis's own operating point is checked before its figure is printed.

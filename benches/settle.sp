@@ -51,6 +51,11 @@ rtest test_en vss 1k
 .option klu
 .control
 set num_threads=1
+
+* The circuit is rebuilt once before the first analysis, which then runs faster with
+* the same results (see the note on a reset before the first analysis).
+reset
+
 save v(re) v(vdd)
 let worst = 0
 let steepest = 0

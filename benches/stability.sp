@@ -60,6 +60,11 @@ rtest test_level test_en 1k
 
 .control
 set num_threads=1
+
+* The circuit is rebuilt once before the first analysis, which then runs faster with
+* the same results (see the note on a reset before the first analysis).
+reset
+
 let pm_worst = 360
 let unregulated = 0
 let fu_worst = 1e12
@@ -72,8 +77,8 @@ foreach cell 1 2 3
     * on, so the operating point kept with the analysis is checked below. ngspice's
     * transient operating point hung at the cold corners (see the note on transient
     * operating points). The solver starts every case from its junction guess,
-    * whatever the case before left, so there is no reset (4 s a case), and each case
-    * sets every element that another case changes.
+    * whatever the case before left, so there is no reset between cases (4 s each),
+    * and each case sets every element that another case changes.
     let bit = 0
     while bit < 8
       let level = supply_level * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))

@@ -97,6 +97,11 @@ rtest_en test_drive test_en 1k
 .option klu
 .control
 set num_threads=1
+
+* The circuit is rebuilt once before the first analysis, which then runs faster with
+* the same results (see the note on a reset before the first analysis).
+reset
+
 save v(tp) v(re) v(vdd)
 
 * Any A device makes XSPICE cut trtol to 1 for the whole circuit. Here that took 1.6 to 1.7

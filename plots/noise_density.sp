@@ -47,6 +47,9 @@ rtest test_en vss 1k
 .control
 set num_threads=1
 
+* rebuilt before the first analysis, as in the sign-off benches
+reset
+
 * The operating point comes from the DC solver, and the noise analysis's own
 * operating point is checked, as in the noise bench. The check's vector is made
 * before the analysis, in the constant plot, so that the noise plot sees it.

@@ -51,6 +51,10 @@ rtest test_en vss 1k
 .option klu
 .control
 set num_threads=1
+
+* rebuilt before the first analysis, as in the sign-off benches
+reset
+
 set wr_vecnames
 set wr_singlescale
 save v(re) v(vdd)

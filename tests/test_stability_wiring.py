@@ -126,4 +126,6 @@ def test_every_altered_element_is_restored():
     assert {"rsolution", "rpad", "rcharge", "vtest"} <= set(settings)
     for name, values in settings.items():
         assert netlist[name] in values, name
-    assert "reset" not in lines[lines.index(".control"):]
+    control = lines[lines.index(".control"):]
+    assert control.count("reset") == 1
+    assert control.index("reset") < next(number for number, line in enumerate(control) if line.startswith("sp "))

@@ -48,7 +48,7 @@ The levers taken:
 | noise | the regulation check on the noise analysis's own operating point (`keepopinfo`), instead of a separate `op` and a reset | 80 to 53 | 53 to 35 | none (vn_1k_nv and every device's share) |
 | all six | a reset before the first analysis (see the note on a reset before the first analysis) | core 411 to 329, testmode 106 to 90, settle 108 to 91 | core 349 to 289, testmode 90 to 76, settle 96 to 81 | none, with the same iterations |
 
-The first three rows compare commit 64e6f9d with commit 08be90b, the last commit 08be90b with commit ec32543. The plot decks for the loop gain, the electrode sweep, the step and the noise density follow the benches.
+The first three rows compare commit 64e6f9d with commit 08be90b, the last commit 08be90b with commit ec32543. At ss_cold and ff_hot, in `signoff sim` runs at commit ec32543, the changed stability, test-mode and noise benches gave the figures of the CI run of commit 2dd354f: phase margin 64.8 and 66.9 degrees, tp against RE 0.024 and 0.009 LSB, tp's transfer error 0.029 and 0.084 LSB, and 113 and 149 nV/rtHz. The plot decks for the loop gain, the electrode sweep, the step and the noise density follow the benches.
 
 The levers tried and not taken, each measured at tt, where it was refused or found too small:
 

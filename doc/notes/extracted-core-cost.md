@@ -18,12 +18,12 @@ Levers tried at tt on the extracted core and not taken:
 | lever | saving | why not taken |
 |---|---|---|
 | device bypass | 25% in the core bench, 7% in the power bench, none in the linearity bench | too small in the benches that cost most |
-| maximum step of 1 us instead of 0.5 us | 19% of the sweep's iterations, 9% of the linearity bench's | RE read 16 uV high in the sweep, and the linearity bench's interpolation check moved from 0.008 to 0.011 LSB |
+| maximum step of 1 us instead of 0.5 us | 19% of the sweep's iterations, 9% of the linearity bench's | RE read 16 uV high in the sweep, and the linearity bench's interpolation check moved from 0.008 to 0.011 LSB. Measured again on the sweep into the 5 Mohm cell alone, it saved 5% of the iterations and moved RE by 56 uV at tt and 33 uV at ss_hot (see the note on the load row from the OTA's fixture) |
 | both cells in one sweep, switched within each code | 38% of the sweep's iterations | the 6 kohm readings were 0.25 mV to 0.33 mV off, because the load step had not settled in the hold |
 | voltage injection alone in the stability bench | 55% of its time | the phase margin read up to 1 degree high at ss_cold (dummy electrode, code 128) and 0.3 degrees in the binding case |
 | codes in Gray order in the core bench | 15% of its iterations | large steps of the OTA at the higher bits, which would need longer holds to keep vdac clean |
 
-What is left is structural. The load row could come from the OTA on its fixture, with its input at each code's tap, instead of a second whole-circuit sweep, which would save about 75 CPU minutes. The linearity bench's loop offsets could come from the OTA's fixture likewise. Both change what the benches simulate, so they wait for a review of the plan.
+What was left was structural. The load row now comes from the OTA on its fixture instead of a second whole-circuit sweep, and the linearity bench's loop offsets from the same fixture, with the string's taps from a short run of the core (see the notes on the load row from the OTA's fixture and on the composite INL). At tt the sweep bench took 820 CPU seconds instead of 1,977, and the 30 samples of the linearity bench 10.8 CPU minutes instead of 104.7.
 
 ## Fourth round
 

@@ -17,4 +17,4 @@ One case of each hard kind, in design runs of the stability deck with the OTA ex
 
 **Cause.** Two faults of ngspice 45's transient operating point. After a failed DC attempt, or from a plain current source that is at full value before the supply node has risen, the transient starts from a state that it can take many minutes to leave. With a supply ramp, it runs properly only for the first analysis after the circuit is loaded or reset, and it leaves an independent current source below its value, so the bias block ran on a fraction of its 1 uA. No setting of optran got through all four hard cases and the CI corners.
 
-**Fix.** No bench uses optran now. The settle and power benches start from a 10 us ramp of the supply, the bias and the working electrode with no operating point, like the sweep, and hold code 0 until 60 us, over twice the slowest start-up measured (21.5 us at ss_cold in the full CI run). The stability, follower and noise benches take their operating points from the DC solver, which gave the same figures as the transient in the table and at every case at tt and ss_cold (within 0.03 degree). Every analysis starts from a reset, so that it starts from the same state as the check below. The DC solver's stepping once settled on an unstable state of the class-AB loop with both output devices on, with RE 0.8 V from its tap, so each analysis's operating point is kept (`.option keepopinfo`) and the OTA's inverting input must lie within 10 mV of its target there. Otherwise the bench names the case and prints no phase margin or noise figure, so the row fails rather than taking a figure from the wrong state.
+**Fix.** No bench uses optran now. The settle and power benches start from a 10 us ramp of the supply, the bias and the working electrode with no operating point, like the sweep, and hold code 0 until 60 us, over twice the slowest start-up measured (21.5 us at ss_cold in the full CI run). The stability, follower and noise benches take their operating points from the DC solver, which gave the same figures as the transient in the table and at every case at tt and ss_cold (within 0.03 degree). Each analysis's operating point is the one that the check below reads. The follower bench resets before every analysis. The stability bench resets once and then takes one S-parameter analysis a case, whose DC solution starts from the junction guess whatever the case before left, and the noise bench runs one noise analysis and checks its own operating point (see the notes on loop gain from one operating point and on a reset before the first analysis). The DC solver's stepping once settled on an unstable state of the class-AB loop with both output devices on, with RE 0.8 V from its tap, so each analysis's operating point is kept (`.option keepopinfo`) and the OTA's inverting input must lie within 10 mV of its target there. Otherwise the bench names the case and prints no phase margin or noise figure, so the row fails rather than taking a figure from the wrong state.

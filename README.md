@@ -27,13 +27,13 @@ The test sequencer `jerstat_seq` (`rtl/jerstat_seq.sv`) is synthesisable SystemV
 
 ## Results
 
-All figures below come from the full `.ci/run` of commit 2dd354f in a fresh clone on 8 cores with an empty HOME (57 minutes of wall time). All three configurations ended with SIGNOFF PASS. "Macro" means the whole circuit with the OTA and the DAC core extracted and the code buffer, bias block and test mux as schematics. The datasheet has every row with its limit and margin, generated from this run's values by `scripts/datasheet_table.py`.
+All figures below come from the full `.ci/run` of commit 74dd7fb in a fresh clone on 8 cores with an empty HOME (31 minutes of wall time). All three configurations ended with SIGNOFF PASS. "Macro" means the whole circuit with the OTA and the DAC core extracted and the code buffer, bias block and test mux as schematics. "Fixture" means the OTA extracted with the bias block and the test mux as schematics in the same cell, with vdac taken from an ideal tap through the string's Thevenin resistance at mid-scale plus the corner's worst tree path. The datasheet has every row with its limit and margin, generated from this run's values by `scripts/datasheet_table.py`.
 
 | figure | limit | simulated as | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | DNL, 256 codes | at most 0.5 LSB | macro | 0.013 | 0.016 | 0.002 | 0.014 |
 | transfer error against VDD (29 + k)/313 | at most 1 LSB | macro | 0.017 | 0.012 | 0.119 | 0.082 |
-| RE move from the 5 Mohm to the 6 kohm cell, worst code | at most 2 mV | macro | 0.090 | 0.076 | 0.150 | 0.243 |
+| RE move from the 5 Mohm to the 6 kohm cell, worst code | at most 2 mV | fixture | 0.090 | 0.071 | 0.150 | 0.243 |
 | phase margin, worst of nine cases | at least 55 deg | macro | 66.2 | 64.8 | 68.3 | 66.9 |
 | lowest unity-gain frequency into the cell | | macro | 90 kHz | 88 kHz | 67 kHz | 92 kHz |
 | 16-LSB step to 0.5 LSB, worst edge | at most 10 us | macro | 6.36 | 6.69 | 8.00 | 6.03 |
@@ -49,13 +49,13 @@ All figures below come from the full `.ci/run` of commit 2dd354f in a fresh clon
 | RE noise at 1 kHz (stretch row, not met) | at most 60 nV/rtHz | macro | 127 | 113 | 155 | 149 |
 | of which string and tree | at most 30 nV/rtHz at ss_hot (the plan's budget) | macro | 20.5 | 22.1 | 26.8 | 22.1 |
 
-At tt the quiescent power is 131.6 uW against 200 uW (macro), 25 uW more than with the 289 kohm string, as the plan expected for 90 kohm. Over the 30 mismatch samples at tt the endpoint-fit INL is at most 0.23 LSB (limit 1 LSB, sample 7), and the OTA's offset sigma is 1.97 mV in the p-pair region and 1.44 mV in the n-pair region (limit 2.5 mV), on the macro. These are not the samples of earlier runs, because the netlist changed and with it the order of the mismatch draws. These come from the linearity bench, which reads every string tap and the loop's offset at 38 codes in one run a sample and builds the transfer from them. Its check of its own interpolation missed by at most 0.016 LSB over the 30 samples (the project's row, 0.05 LSB). The OTA's own flicker noise sets most of the RE noise (126 of 127 nV/rtHz at tt), as the plan expected, and the string's and the tree's shares fell from 43.3 and 20.5 nV/rtHz to 24.2 and 11.4 nV/rtHz at ss_hot.
+At tt the quiescent power is 131.6 uW against 200 uW (macro). Over the 30 mismatch samples at tt the endpoint-fit INL is at most 0.25 LSB (limit 1 LSB, sample 11), and the OTA's offset sigma is 1.80 mV in the p-pair region and 1.54 mV in the n-pair region (limit 2.5 mV). These come from the linearity bench, which runs two decks a sample: a short run of the extracted core with the code buffer reads all 256 string taps at code 0, and the OTA on its fixture steps through 38 of that sample's own taps and reads its offset at each. RE is the tap plus the offset interpolated in tap voltage. Each deck draws its own mismatch, so the fixture's OTA is not the OTA that the macro would draw with the same seed, just as the string and the OTA are independent in silicon. The bench's check of its own interpolation missed by at most 0.024 LSB over the 30 samples (the project's row, 0.05 LSB), and `make linearity-check` checks each part against a full 256-code loop (see the note on the composite INL). The load row is also read on the fixture. At tt and ff_hot it agrees with the macro's old two-cell sweep within 9 uV on every code but the multiples of 16, where the macro had not yet settled from the tree's charge kick (see the note on the load row from the OTA's fixture). The OTA's own flicker noise sets most of the RE noise (126 of 127 nV/rtHz at tt), as the plan expected.
 
 The sequencer's bench found no failure and its reset test no unknown output bit. The stock flow routed it with no violation, with 19.5 ns of setup slack and 0.23 ns of hold slack at the slow and fast corners with a 5% derate, at a 100 ns strobe period.
 
-The loop is compensated for the specification's cell. From `make plots` (outside CI, tt, code 128), its phase margin falls to 55 degrees at about 795 pF of double layer with 54 ohm of solution resistance, and at about 387 pF with 1 kohm, where the 432 pF cell gives 53 degrees. The datasheet's section on driving other electrodes has the whole sweep.
+The loop is compensated for the specification's cell. From `make plots` at commit e737396 (outside CI, tt, code 128, macro), its phase margin falls to 55 degrees at about 828 pF of double layer with 54 ohm of solution resistance, and at about 403 pF with 1 kohm, where the 432 pF cell gives 53.7 degrees. The datasheet's section on driving other electrodes has the whole sweep.
 
-The DNL and INL at tt:
+The DNL and INL at tt, from the sweep bench's run in `make plots` at commit e737396 (macro, no mismatch; DNL 0.013 LSB and INL 0.016 LSB, as in the CI run):
 
 ![DNL and INL at tt](doc/linearity_tt.png)
 
@@ -67,6 +67,8 @@ Each code is held 4.6 time constants of the loop at its own corner (8.2 us at tt
 
 ![The drawn OTA](doc/ota_layout.png)
 
+The picture is drawn by `scripts/plot_layout.py` from the GDS of `layout/ota.py`, in `make plots` at commit e737396.
+
 The OTA takes 39,299 um2 (230 x 171 um), the area that sign-off reports from LVS. Magic's full rules and the kit's KLayout deck find no error, netgen matches the layout to `spice/ota.spice` (30 devices, 12 ports), and extraction adds 3,880 fF of wiring capacitance.
 
 The p side (tail, p-pair and its steering device, folded sources, output PMOS) sits in the left column and the n side with the class-AB control in the right one, with a routing channel between them in which every net has one vertical metal3 trunk. Every block is a set of MOSFET rows in its own tap ring, with a tap rung between rows, so no diffusion lies more than 7.3 um from a tap. The n-pair, the p-pair, the steering devices, the folded sources and the bottom mirror are common-centroid with a dummy finger at each end, and the output devices sit at the bottom edge with 3 um to 5 um vdd, vss and out buses. Each Miller capacitor is four 38 x 38 um MIM units, interleaved ABBA up one column and BAAB up the other over the p side, with the bottom plates on out and the top plates on gate_p and gate_n. Every port is labelled on its metal3 trunk.
@@ -74,6 +76,8 @@ The p side (tail, p-pair and its steering device, folded sources, output PMOS) s
 ### The DAC core
 
 ![The drawn DAC core](doc/dac_layout.png)
+
+The picture is drawn by `scripts/plot_layout.py --width 600` from the GDS of `layout/dac.py` at commit 74dd7fb.
 
 The DAC core takes 61,785 um2 (253 x 245 um), as sign-off reports it. Magic's full rules and the kit's KLayout deck find no error, netgen matches the layout to `spice/dac.spice` (1,333 devices after its merging, and 19 ports), and extraction adds 12,007 fF of wiring capacitance.
 
@@ -103,60 +107,62 @@ The test sequencer `jerstat_seq` has its own page, Test sequencer, with its desi
 
 ## CPU time
 
-The same CI run took 368.2 CPU minutes of simulation and layout checks, against the plan's budget of 200, so the budget is not met and stands in `signoff/pending`. Each figure is the time that `rusage all` printed at the end of each ngspice run, one thread a run, or the CPU time that a command bench prints for itself and its children, summed by `scripts/cpu_table.py` over the run folders of all three configurations. The layout checks' time is sign-off's own.
+The same CI run took 165.7 CPU minutes of simulation and layout checks, inside the plan's budget of 200 and its aim of 180. It ran on 8 cores in 31 minutes of wall time. Each figure is the time that `rusage all` printed at the end of each ngspice run, one thread a run, or the CPU time that a command bench prints for itself and its children, summed by `scripts/cpu_table.py` over the run folders of all three configurations. The layout checks' time is sign-off's own. The last column names the levers that changed each row since the full CI run of commit 2dd354f, whose figure is beside it.
 
-| runs of | runs | CPU minutes |
-|---|---|---|
-| jerstat: sweep, both cells, with the model fitted and swept beside them | 4 | 151.1 |
-| jerstat: linearity | 30 | 104.7 |
-| dac: core | 4 | 38.6 |
-| jerstat: stability | 4 | 22.1 |
-| jerstat: testmode | 4 | 18.6 |
-| jerstat: settle | 4 | 10.4 |
-| jerstat: noise | 4 | 7.0 |
-| jerstat: flow (on every core) | 1 | 4.3 |
-| jerstat: startup | 4 | 3.0 |
-| jerstat: model_fit | 4 | 2.0 |
-| jerstat: model_fit under the string fault | 4 | 1.7 |
-| dac: DRC, LVS and extraction | 1 | 1.4 |
-| ota: follower | 4 | 1.2 |
-| jerstat: power | 1 | 0.7 |
-| jerstat: power under the replica fault | 1 | 0.6 |
-| ota: cmsweep | 4 | 0.3 |
-| ota: DRC, LVS and extraction | 1 | 0.3 |
-| jerstat: seq, and seq under the bus fault | 2 | 0.0 |
-| total | 81 | 368.2 |
+| runs of | runs | CPU minutes | at commit 2dd354f | levers since |
+|---|---|---|---|---|
+| jerstat: sweep, with the model fitted and swept and the load row on the fixture | 4 | 77.3 | 151.1 | the load row from the OTA on its fixture, so one whole-circuit sweep a corner, into the 5 Mohm cell |
+| dac: core | 4 | 26.6 | 38.6 | a reset before the first analysis |
+| jerstat: stability | 4 | 12.2 | 22.1 | both probe injections from one S-parameter analysis, no reset between cases, a reset before the first |
+| jerstat: linearity | 30 | 11.4 | 104.7 | two small decks a sample, the core's taps and the OTA on its fixture |
+| jerstat: settle | 4 | 9.7 | 10.4 | a reset before the first analysis |
+| jerstat: testmode | 4 | 9.7 | 18.6 | the default truncation tolerance, which XSPICE had cut, and a reset |
+| jerstat: flow (on every core) | 1 | 4.2 | 4.3 | none |
+| jerstat: startup | 4 | 3.3 | 3.0 | a reset before the first analysis |
+| jerstat: noise | 4 | 3.2 | 7.0 | one noise analysis checked on its own operating point, and a reset |
+| jerstat: model_fit | 4 | 1.9 | 2.0 | none |
+| jerstat: model_fit under the string fault | 4 | 1.8 | 1.7 | none |
+| ota: follower | 4 | 1.3 | 1.2 | none |
+| dac: DRC, LVS and extraction | 1 | 1.2 | 1.4 | none |
+| jerstat: power under the replica fault | 1 | 0.7 | 0.6 | none |
+| jerstat: power | 1 | 0.6 | 0.7 | none |
+| ota: cmsweep | 4 | 0.4 | 0.3 | none |
+| ota: DRC, LVS and extraction | 1 | 0.3 | 0.3 | none |
+| jerstat: seq, and seq under the bus fault | 2 | 0.0 | 0.0 | none |
+| total | 81 | 165.7 | 368.2 | |
 
-The run before the core was drawn took 232.9 CPU minutes. Since then the model's duplicate transistor sweep went into the sweep bench, each corner's sweep holds 4.6 time constants of its own loop, cmsweep runs as a 1 ms ramp on the OTA's fixture instead of a DC sweep (0.3 CPU minutes instead of 13), and every bench of the macro but noise runs on KLU. The shorter hold saved only 6% of the sweep's iterations, because most of them fall in the microseconds after each code edge. The extracted core then cost far more than the plan's 5%: it holds 1,124 MOSFETs, 360 resistors and 5,532 capacitors. In `signoff sim` runs at tt on a loaded machine the sweep bench took 1,750 CPU seconds with the extracted core against 1,320 with the schematic core, and the core bench 619 s against 433 s. The first drawing, with every finger and dummy as a device of its own, made the core bench take 1,139 s. The note on the extracted core's cost has the three rounds of levers, with those tried and not taken. On eight cores the run took 57 minutes of wall time, and on two it would take about three hours, over CI's limit of 120 minutes. The next levers are structural: the load row from the OTA's fixture instead of a second whole-circuit sweep (about 75 CPU minutes), and the linearity bench's loop offsets on the OTA's fixture.
+Every lever was taken only where it moved no reading by more than a stated tolerance (0.005 LSB for a voltage) at tt and ss_hot, or where its form is exact for its figure. The sweep's maximum step of 1 us was measured again and refused, because it moved RE by 56 uV at tt. The note on the extracted core's cost has every lever tried, taken or not, with its measured saving. The same bench's CPU time varied by up to two times between runs on a busy machine, so only a full run on a quiet machine, like this one, counts. Rows without a lever moved by up to 0.2 CPU minutes between the two runs, and the start-up bench's reset saved nothing that this run shows.
+
+On two cores the run would take at least 83 minutes, half its CPU time, inside CI's limit of 120 minutes. That is an estimate, not a run. On a machine 1.5 times slower with only two cores it would come to about 125 minutes, just over the limit, so a move to such a machine would need the plan revisited.
 
 ## Running it
 
 | command | what it does |
 |---|---|
-| `make sweep` | the main job: both 256-code sweeps at tt (`CORNER=ss_cold` for another corner), their DNL, INL, transfer and load figures, the fitted model's error against them, and `doc/linearity_tt.png` |
+| `make sweep` | the main job: the 256-code sweep of the macro at tt into the 5 Mohm cell (`CORNER=ss_cold` for another corner) with its DNL, INL and transfer figures and the fitted model's error against it, the load row from the OTA on its fixture, and `doc/linearity_tt.png` |
 | `make test` | the tests: pytest, the layouts, then `signoff run` on `signoff/ota.toml`, `signoff/dac.toml` and `signoff/jerstat.toml` |
 | `make bench BENCH=settle CORNER=ss_hot` | one bench at one corner while designing |
 | `make layout` | the GDS of each drawn block from its script in `layout/`, into `build/gds`. Every target that simulates draws a missing or outdated layout first |
 | `make crossings` | each block's shortest bench at the four crossings, into `doc/crossings.md` |
-| `make -j2 plots` | the datasheet's curves in `doc/` from the plot benches and the sweep, outside CI, with the figures behind them in `build/plots/summary.txt`. A run is redone only when its deck or the circuit changes |
-| `make linearity-check` | the composite INL against the full 256-code loop for the three samples with the largest offset step, after a 30-sample run |
+| `make -j2 plots` | the datasheet's curves in `doc/` from the plot benches and the sweep, outside CI, with the figures behind them and the supply current at a full-scale code change in `build/plots/summary.txt`. A run is redone only when its deck or the circuit changes |
+| `make linearity-check` | the composite INL in its two parts, after a 30-sample run and `make sweep`: the fixture through all 256 of a sample's own taps for the three samples with the largest offset step, and the composite at nominal against the macro's sweep |
 | `make gmid` | gm/ID tables of the four device types at every corner, into `build/gmid` |
 | `make seq` | the sequencer's Icarus bench and reset test |
 | `make model-inl` | endpoint-fit INL of the Verilog-A model over 1,000 mismatch draws of the string and both offsets |
 | `make flow` | the sequencer through the stock OpenROAD flow at the slow and fast corners (`NUM_CORES=2 make flow` on a shared machine) |
 
-The project needs ngspice 45, OpenVAF for the model, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pytest, matplotlib and gdstk, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which runs Magic, netgen and KLayout for the layout checks. `signoff run` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` holds one row, the CPU budget, which is no sign-off check, so a clean run still ends with SIGNOFF PASS (the noise row is a stretch row and gates nothing). `scripts/plot_layout.py` needs the klayout Python module (`$PYTHON_EXE` has it) and is not run in CI.
+The project needs ngspice 45, OpenVAF for the model, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pytest, matplotlib and gdstk, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which runs Magic, netgen and KLayout for the layout checks. `signoff run` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` is empty, and the noise row is a stretch row that gates nothing. `scripts/plot_layout.py` needs the klayout Python module (`$PYTHON_EXE` has it) and is not run in CI.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | the five blocks, the top level `jerstat` and its copy with the loop brought out, `jerstat_probed` |
-| `layout/` | the layout scripts of the OTA and the DAC core |
+| `layout/` | the layout scripts of the OTA and the DAC core, and the kit's layers and drawing helpers that both import |
 | `rtl/` | the test sequencer in SystemVerilog |
 | `flow/` | the sequencer's flow settings and timing constraints |
 | `benches/` | ngspice decks, one a bench, each printing its figures as `name = value`, and the sequencer's Icarus benches |
-| `jerstat/` | the INL and DNL extractor, the composite INL of the linearity bench and the noise grouping, run after their benches, the sweep bench with the model's fit, the model's mismatch draws, and the runners of the sequencer's benches and flow |
+| `jerstat/` | the INL and DNL extractor, the linearity bench and its composite INL, the noise grouping, the sweep bench with the model's fit, the OTA's fixture that both command benches use, the model's mismatch draws, and the runners of the sequencer's benches and flow |
 | `scripts/` | gm/ID tables and the tree's path, the array and tap-error generators, the plots, and the crossings, CPU and datasheet tables |
 | `model/` | the Verilog-A model of the macro and its generated per-code string error |
 | `signoff/` | the locked limits, the configurations with their benches and planted faults, and the pending list |

@@ -19,16 +19,16 @@ The parameters are fitted at each corner by `python3 -m jerstat.model_fit`, whic
 
 The defaults in the source are these tt values. The test mux keeps its design values, and the per-code `tap_error_K` parameters (in string units, written by `scripts/gen_tap_error.py`) are zero unless a mismatch draw sets them. The DC operating point of the follower can land on the unstable class-AB state, so the loop-gain run checks that the input and output agree within 10 mV and the fit fails otherwise.
 
-Two command benches judge the model. `model_fit` fits and then steps the model through all 256 codes with the sweep bench's own deck, and prints its transfer_error_max_lsb against VDD (29 + k)/313 in the 5 Mohm cell. That figure is the project's row model_transfer (at most 1 LSB), so a circuit fault that moves a parameter fails a short bench. The `sweep` bench runs the transistor sweep into both cells once for the linearity and load rows, fits the model at the same corner, steps it through the same deck with the same hold, and prints model_error_max_mv, the largest difference in RE between model and transistors over the codes of the 5 Mohm cell (locked row model_agreement, at most 2 mV). Model and transistors are both read at the end of each code's hold.
+Two command benches judge the model. `model_fit` fits and then steps the model through all 256 codes with the sweep bench's own deck, and prints its transfer_error_max_lsb against VDD (29 + k)/313 in the 5 Mohm cell. That figure is the project's row model_transfer (at most 1 LSB), so a circuit fault that moves a parameter fails a short bench. The `sweep` bench runs the transistor sweep into the 5 Mohm cell once for the DNL and transfer rows (the load row comes from the OTA on its fixture in the same bench), fits the model at the same corner, steps it through the same deck with the same hold, and prints model_error_max_mv, the largest difference in RE between model and transistors over the codes of the 5 Mohm cell (locked row model_agreement, at most 2 mV). Model and transistors are both read at the end of each code's hold.
 
-The full CI run of commit 2dd354f, with the OTA and the DAC core extracted, gave these:
+The full CI run of commit 74dd7fb, with the OTA and the DAC core extracted, gave these:
 
 | corner | model transfer error | model against transistors | CPU, model_fit |
 |---|---|---|---|
-| tt | 0.015 LSB | 0.101 mV | 30 s |
-| ss_cold | 0.011 LSB | 0.100 mV | 37 s |
+| tt | 0.015 LSB | 0.101 mV | 25 s |
+| ss_cold | 0.011 LSB | 0.100 mV | 32 s |
 | ss_hot | 0.064 LSB | 0.312 mV | 29 s |
-| ff_hot | 0.062 LSB | 0.188 mV | 27 s |
+| ff_hot | 0.062 LSB | 0.188 mV | 29 s |
 
 The worst agreement at tt and ss_cold falls at code 128, where the tree's charge kick at the major carry has not quite settled at the end of the transistors' hold, while the model has no such kick. With the string fault planted in a copy, the row failed at all four corners (1.83 to 1.88 LSB in the same run). Before the core was drawn, the `model` bench ran its own transistor sweep with 11 us a code and gave 0.031, 0.022, 0.376 and 0.220 mV (full CI runs of commits 1f2d69e, 673ec9e and 5f997d7). OpenVAF adds about 2.5 s a run.
 

@@ -11,7 +11,7 @@
 3. The solver: KLU's failures on this netlist came from behavioural sources that read a node (see the note on KLU and the operating point). With every pin on a plain source or bridge, the stability bench took 335 s at ss_cold against 680 s, and the test-mode bench 280 s at tt against 909 s, both with the same readings. The sweep runs in Gear, which saved 11% of its iterations.
 4. The whole-circuit benches' own analyses: one DC solution a case in the stability bench, the default truncation tolerance in the test-mode bench, one DC solution in the noise bench and a reset before the first analysis of every bench, with every reading held to a stated tolerance (see the fourth round below).
 
-The full CI run of commit 2dd354f then took 368.2 CPU minutes, 57 minutes on eight cores, against the plan's 200. The sweep took 151 of them, the linearity bench 105 and the core bench 39. The budget stands in `signoff/pending`.
+After the third round, the full CI run of commit 2dd354f took 368.2 CPU minutes, 57 minutes on eight cores, against the plan's 200. The sweep took 151 of them, the linearity bench 105 and the core bench 39. With the fixture levers and the fourth round, the full CI run of commit 74dd7fb took 165.7 CPU minutes, 31 minutes on eight cores: the sweep 77.3, the core bench 26.6, the stability bench 12.2 and the linearity bench 11.4.
 
 Levers tried at tt on the extracted core and not taken:
 
@@ -83,4 +83,4 @@ The six benches side by side at commits 64e6f9d and ec32543 (CPU seconds):
 | startup | 30 | 26 | 30 | 29 |
 | total | 1,064 | 681 | 1,108 | 769 |
 
-Scaled bench by bench from the four corners of the CI run of commit 2dd354f, with the mean of the two corners' ratios, the six benches come to about 66.7 CPU minutes instead of 99.7 (core 33.0, stability 8.9, testmode 10.4, settle 8.7, noise 3.0, startup 2.7), about 33 minutes less. Only the next full CI run can confirm this.
+Scaled bench by bench from the four corners of the CI run of commit 2dd354f, with the mean of the two corners' ratios, the six benches come to about 66.7 CPU minutes instead of 99.7 (core 33.0, stability 8.9, testmode 10.4, settle 8.7, noise 3.0, startup 2.7), about 33 minutes less. In the full CI run of commit 74dd7fb they took 64.7 (core 26.6, stability 12.2, testmode 9.7, settle 9.7, noise 3.2, startup 3.3).

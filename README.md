@@ -87,7 +87,7 @@ The code buffer, the bias block and the test mux are not drawn. Estimated from t
 
 ## Corners, crossings and faults
 
-CI runs four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), and 30 fixed-seed mismatch samples at tt. `make crossings` runs each block's shortest bench once more at four crossings outside CI, now with the core bench for the drawn core. The table is in `doc/crossings.md`.
+CI runs four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 125 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), and 30 fixed-seed mismatch samples at tt. `make crossings` runs each block's shortest bench once more at four crossings outside CI, with the core bench for the drawn core and the sweep at ff, 1.62 V, 125 C. Its run at commit 3d95bb2, with the benches as they now stand, met every row there, with a phase margin of 59.8 degrees at ss, -40 C with low R and C as the closest. The table is in `doc/crossings.md`.
 
 Five faults are planted, and the same CI run caught each:
 
